@@ -1,0 +1,96 @@
+# ==========================================================================
+# guard_ring.py  ptap substrate ring around an inner box
+# ==========================================================================
+"""Closed ring of Activ, pSD, Cont and Metal1 around a given inner box."""
+
+import klayout.db as db
+
+from brila import pcell, route, tech
+from brila.cells.built import Built
+
+WIDTH = 0.80                # Activ and Metal1 width of each side, um
+PORT = "SUB"
+
+
+# --------------------------------------------------------------------------
+# Limits
+# --------------------------------------------------------------------------
+
+def minimum_width() -> float:
+    """Narrowest side that holds one contact inside Activ."""
+    return tech.rule("Cnt_a") + 2 * tech.rule("Cnt_c")
+
+
+def minimum_inner() -> float:
+    """Smallest hole: the Activ and Metal1 spacing across it."""
+    return max(tech.rule("Act_b"), tech.rule("M1_b"), tech.rule("M1_e"))
+
+
+def check(inner_width: float, inner_height: float, width: float) -> None:
+    for name, value in (("inner_width", inner_width), ("inner_height", inner_height),
+                        ("width", width)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise ValueError(f"{name} must be a number of um, got {value!r}")
+    low = minimum_inner()
+    for name, value in (("inner_width", inner_width), ("inner_height", inner_height)):
+        if value < low:
+            raise ValueError(f"{name} must be at least {low} um (kit spacing across the ring), "
+                             f"got {value}")
+    if width < minimum_width():
+        raise ValueError(f"width must be at least {minimum_width():.2f} um "
+                         f"(one contact in Activ), got {width}")
+
+
+# --------------------------------------------------------------------------
+# Drawing
+# --------------------------------------------------------------------------
+
+def draw(drawing: route.Drawing, inner: db.DBox, width: float = WIDTH) -> db.DBox:
+    """Draw the ring around `inner` and return its outer box."""
+    check(inner.width(), inner.height(), width)
+    outer = inner.enlarged(width, width)
+    ring = _ring(drawing.layout, outer, inner)
+    drawing.region("Activ", ring)
+    drawing.region("Metal1", ring)
+    implant = tech.rule("pSD_c")
+    drawing.region("pSD", _ring(drawing.layout, outer.enlarged(implant, implant),
+                                inner.enlarged(-implant, -implant)))
+
+    # Contacts, one array per side
+    rule = route.contact_rule()
+    gap = rule.space
+    drawing.cuts(rule, db.DBox(outer.left, outer.bottom, outer.right, inner.bottom))
+    drawing.cuts(rule, db.DBox(outer.left, inner.top, outer.right, outer.top))
+    drawing.cuts(rule, db.DBox(outer.left, inner.bottom + gap, inner.left, inner.top - gap))
+    drawing.cuts(rule, db.DBox(inner.right, inner.bottom + gap, outer.right, inner.top - gap))
+    return outer
+
+
+def _ring(layout: db.Layout, outer: db.DBox, inner: db.DBox) -> db.Region:
+    return db.Region(outer.to_itype(layout.dbu)) - db.Region(inner.to_itype(layout.dbu))
+
+
+# --------------------------------------------------------------------------
+# Cell
+# --------------------------------------------------------------------------
+
+def name(inner_width: float, inner_height: float) -> str:
+    return f"guard_ring_{_size(inner_width)}x{_size(inner_height)}"
+
+
+def build(inner_width: float, inner_height: float, width: float = WIDTH) -> Built:
+    """A lone ring, signed off as its own cell with the one port SUB."""
+    check(inner_width, inner_height, width)
+    layout = pcell.new_layout()
+    cell = layout.create_cell(name(inner_width, inner_height))
+    drawing = route.Drawing(layout, cell)
+    outer = draw(drawing, db.DBox(0, 0, inner_width, inner_height), width)
+    drawing.label("Metal1", PORT, db.DBox(outer.left, 0, outer.left + width, width))
+    netlist = [f".subckt {cell.name} {PORT}", f".ends {cell.name}"]
+    return Built(layout, cell, [PORT], netlist, {"inner_width": inner_width,
+                                                 "inner_height": inner_height,
+                                                 "width": width})
+
+
+def _size(value: float) -> str:
+    return f"{value:g}".replace(".", "p")

@@ -1,0 +1,82 @@
+# ==========================================================================
+# place.py  unit patterns for matched devices
+# ==========================================================================
+"""Unit patterns on a grid of equal units, with a dummy at each row end.
+
+A pattern is a list of rows, bottom row first, each a string of device
+letters read left to right. 'D' is a dummy. Positions are in unit pitches.
+"""
+
+from brila.pcell import check_integer
+
+DUMMY = "D"
+
+
+# --------------------------------------------------------------------------
+# Patterns
+# --------------------------------------------------------------------------
+
+def abba(length: int, first: str = "A", second: str = "B") -> str:
+    """The first `length` letters of ABBAABBA..."""
+    cycle = first + second + second + first
+    return (cycle * (length // 4 + 1))[:length]
+
+
+def complement(row: str, first: str = "A", second: str = "B") -> str:
+    swap = {first: second, second: first}
+    return "".join(swap.get(letter, letter) for letter in row)
+
+
+def pair(units: int, rows: int = 1) -> list:
+    """Two devices of `units` units each, ABBA in one row or 2-D in two.
+
+    In two rows the second row is the complement of the first, so every
+    column holds one unit of each device.
+    """
+    check_integer("units", units, 1)
+    check_integer("rows", rows, 1, 2)
+    if rows == 1:
+        return [abba(2 * units)]
+    first = abba(units)
+    return [first, complement(first)]
+
+
+def array(units: int, rows: int = 1) -> list:
+    """One device of `units` units in equal rows."""
+    check_integer("units", units, 1)
+    check_integer("rows", rows, 1, units)
+    if units % rows:
+        raise ValueError(f"rows must divide units ({units}), got {rows}")
+    return ["A" * (units // rows)] * rows
+
+
+def with_dummies(pattern: list) -> list:
+    """A dummy unit at each end of every row."""
+    return [DUMMY + row + DUMMY for row in pattern]
+
+
+# --------------------------------------------------------------------------
+# Positions and centroids
+# --------------------------------------------------------------------------
+
+def positions(pattern: list, device: str) -> list:
+    return [(column, row_index)
+            for row_index, row in enumerate(pattern)
+            for column, letter in enumerate(row) if letter == device]
+
+
+def centroid(pattern: list, device: str) -> tuple:
+    spots = positions(pattern, device)
+    if not spots:
+        raise ValueError(f"device {device!r} is not in the pattern")
+    return (sum(x for x, _ in spots) / len(spots),
+            sum(y for _, y in spots) / len(spots))
+
+
+def centre(pattern: list) -> tuple:
+    width = max(len(row) for row in pattern)
+    return ((width - 1) / 2, (len(pattern) - 1) / 2)
+
+
+def devices(pattern: list) -> list:
+    return sorted({letter for row in pattern for letter in row} - {DUMMY})
