@@ -88,8 +88,8 @@ class Drawing:
         usable_y = area.height() - 2 * rule.lower_enclosure
         usable_x = min(usable_x, area.width() - 2 * rule.upper_enclosure)
         usable_y = min(usable_y, area.height() - 2 * rule.upper_enclosure)
-        columns = int((usable_x + rule.space) // pitch + 1e-9)
-        rows = int((usable_y + rule.space) // pitch + 1e-9)
+        columns = int((usable_x + rule.space) / pitch + 1e-6)
+        rows = int((usable_y + rule.space) / pitch + 1e-6)
         if columns < 1 or rows < 1:
             raise ValueError(f"no {rule.layer} cut fits in {area}")
         span_x = columns * pitch - rule.space

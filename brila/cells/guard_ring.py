@@ -22,8 +22,9 @@ def minimum_width() -> float:
 
 
 def minimum_inner() -> float:
-    """Smallest hole: the Activ and Metal1 spacing across it."""
-    return max(tech.rule("Act_b"), tech.rule("M1_b"), tech.rule("M1_e"))
+    """Smallest hole: spacing across it, and room for a side contact."""
+    side = tech.rule("Cnt_a") + 2 * tech.rule("Cnt_c") + 2 * tech.rule("Cnt_b1")
+    return round(max(tech.rule("Act_b"), tech.rule("M1_b"), tech.rule("M1_e"), side), 6)
 
 
 def check(inner_width: float, inner_height: float, width: float) -> None:

@@ -1,0 +1,58 @@
+# ==========================================================================
+# Makefile  draws, extracts and signs off the brila cells
+# ==========================================================================
+
+PYTHON    ?= python3
+SIGNOFF   ?= signoff
+NPN_CELLS := npn_pair_n1 npn_pair_n8 npn_array_m4_nx10 npn_array_m2_nx10
+CELLS     := $(NPN_CELLS) guard_ring_20x10
+
+GDS       := $(CELLS:%=build/gds/%.gds)
+NETLISTS  := $(CELLS:%=build/netlist/%.spice)
+EXTRACTED := $(NPN_CELLS:%=build/extracted/%.spice)
+SOURCES   := $(wildcard brila/*.py brila/cells/*.py)
+
+.PHONY: all install gds extract check test signoff pending clean
+
+# --------------------------------------------------------------------------
+# Main job
+# --------------------------------------------------------------------------
+
+all: extract
+	$(SIGNOFF) sim signoff/primitives.toml pair --corner tt
+
+install: build/installed
+
+build/installed: pyproject.toml
+	$(PYTHON) -m pip install --quiet --editable ".[test]"
+	mkdir -p build && touch $@
+
+gds: $(GDS)
+
+$(GDS) $(NETLISTS) &: $(SOURCES) build/installed
+	$(PYTHON) -m brila.build
+
+extract: $(EXTRACTED)
+
+build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice brila/extract.py
+	$(PYTHON) -m brila.extract $* --gds build/gds/$*.gds --schematic build/netlist/$*.spice \
+	    --out $@ --work build/extract/$*
+
+# --------------------------------------------------------------------------
+# Tests and sign-off
+# --------------------------------------------------------------------------
+
+check: test signoff
+
+test: extract
+	$(PYTHON) -m pytest -q
+
+signoff: extract
+	$(SIGNOFF) run signoff/primitives.toml
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,76 @@
+# ==========================================================================
+# test_place.py  unit patterns and their centroids
+# ==========================================================================
+import pytest
+
+from brila import place
+
+
+# --------------------------------------------------------------------------
+# Patterns
+# --------------------------------------------------------------------------
+
+def test_abba_one_row():
+    assert place.pair(1) == ["AB"]
+    assert place.pair(2) == ["ABBA"]
+    assert place.pair(3) == ["ABBAAB"]
+
+
+def test_two_rows_hold_one_unit_of_each_side_per_column():
+    pattern = place.pair(8, rows=2)
+    assert pattern == ["ABBAABBA", "BAABBAAB"]
+    for column in zip(*pattern):
+        assert sorted(column) == ["A", "B"]
+
+
+def test_dummy_at_each_row_end():
+    pattern = place.with_dummies(place.pair(8, rows=2))
+    assert all(row[0] == place.DUMMY and row[-1] == place.DUMMY for row in pattern)
+    assert all(place.DUMMY not in row[1:-1] for row in pattern)
+
+
+@pytest.mark.parametrize("units", range(1, 13))
+@pytest.mark.parametrize("rows", [1, 2])
+def test_centroids_within_half_a_pitch(units, rows):
+    pattern = place.with_dummies(place.pair(units, rows))
+    centre = place.centre(pattern)
+    for device in ("A", "B"):
+        x, y = place.centroid(pattern, device)
+        assert abs(x - centre[0]) <= 0.5
+        assert abs(y - centre[1]) <= 0.5
+        assert len(place.positions(pattern, device)) == units
+
+
+def test_even_two_row_pair_is_exactly_common_centroid():
+    pattern = place.pair(8, rows=2)
+    assert place.centroid(pattern, "A") == place.centroid(pattern, "B")
+
+
+def test_array_rows():
+    assert place.array(4) == ["AAAA"]
+    assert place.array(4, rows=2) == ["AA", "AA"]
+
+
+# --------------------------------------------------------------------------
+# Bad input
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("units", [0, -1, 2.5, "4", True])
+def test_pair_refuses_bad_units(units):
+    with pytest.raises(ValueError, match="units"):
+        place.pair(units)
+
+
+def test_pair_refuses_three_rows():
+    with pytest.raises(ValueError, match="rows must be from 1 to 2"):
+        place.pair(4, rows=3)
+
+
+def test_array_refuses_uneven_rows():
+    with pytest.raises(ValueError, match="rows must divide units"):
+        place.array(3, rows=2)
+
+
+def test_centroid_of_missing_device_fails():
+    with pytest.raises(ValueError, match="not in the pattern"):
+        place.centroid(["AA"], "B")

@@ -1,0 +1,59 @@
+# Brila
+
+Brila is a Python library of layout primitives for RF and bias circuits on IHP SG13G2, and the 2.44 GHz transformer-feedback degenerated (TFD) LNA built from them. Every cell is drawn with klayout.db from the kit's SG13_dev PCells, netlisted by the same generator from the same parameters, and judged by `signoff` after extraction.
+
+## 1. Getting started
+
+Two commands do all the set-up on a fresh machine. The first installs the package, draws every cell, extracts the npn13G2 cells with the project's own extractor and prints the pair's figures at the typical corner. The second runs the tests and the sign-off of the primitives.
+
+```
+make
+make check
+```
+
+`make check` is the test command that CI runs, through `.ci/run`, on a clean clone with an empty HOME. `.ci/run` first installs the apt and pip packages that the project uses, then runs `make check` and prints `signoff/pending`.
+
+## 2. Tools and packages
+
+The machine must provide the tools below. `.ci/run` stops with a message naming any tool that is missing.
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, benches over corners and mismatch, planted faults |
+| ngspice 45 | every bench, through `signoff` |
+| Magic, Netgen, KLayout | extraction, LVS and DRC, called by `signoff` and by the own extractor |
+| IHP SG13G2 in `$PDK_ROOT/ihp-sg13g2` | PCells, layer table, rule values, ITF and models, read at run time |
+
+The Python packages are klayout, numpy, scipy, sympy, scikit-rf, jinja2 and pytest, all served by PyPI for Python 3.11, and `make install` installs them with the package.
+
+Only the last line `SIGNOFF PASS` of a `signoff run` means that a configuration is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, `signoff/pending`, each with its reason.
+
+## 3. Layout of the repository
+
+The table lists where each part lives.
+
+| Path | Contents |
+|---|---|
+| brila/tech.py | layers, rule values and metal stack, read from the kit |
+| brila/pcell.py | SG13_dev PCell instances with string parameters |
+| brila/place.py | ABBA and common-centroid unit patterns with dummies |
+| brila/route.py | straps, trunks and via arrays sized from the kit's rules |
+| brila/cells/ | one generator a cell: guard_ring, npn_pair, npn_array |
+| brila/extract.py | own R and C extraction on top of the kit's device recognition |
+| brila/rules/ | own structure check of guard rings and dummies |
+| benches/ | ngspice decks that `signoff` runs |
+| signoff/ | configurations, locked limits and the pending list |
+| doc/ | design review table and datasheets |
+| tests/ | pytest, own cases, fixtures and planted faults |
+
+## 4. Make targets
+
+The table lists the targets of the Makefile.
+
+| Target | Action |
+|---|---|
+| `make` | install, draw, extract, and print the pair bench at the typical corner |
+| `make gds` | build/gds/CELL.gds and build/netlist/CELL.spice for every cell of brila/build.py |
+| `make extract` | build/extracted/CELL.spice for every npn13G2 cell |
+| `make check` | pytest, then `signoff run signoff/primitives.toml` |
+| `make pending` | print the open items |
