@@ -1,0 +1,141 @@
+..
+   ==========================================================================
+   design_review.rst  findings of the plan reviews and their cover
+   ==========================================================================
+
+=============================
+Brila design review findings
+=============================
+
+1. Scope
+========
+
+This table follows the findings of the two reviews of the plan. The first
+review gave R1 to R9. The second review gave three cases, S1 to S3, which
+were worked by hand calculation only and which all concern parts that are
+not drawn yet. Each row names the fix taken into the design, or the reason
+for none, and the test or run that covers it. Where the part does not exist
+yet, the row names the issue or the pending row that will carry it.
+
+2. First review
+===============
+
+The first review found nine cases. Their status in this release is given
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - A stacked transformer without the TEXT label ``inductor3`` is not
+       recognised by the kit deck, and the deck orders terminals by x.
+     - blocker
+     - The transformer generator draws to the deck's recognition rules,
+       with LC between LA and LB in x.
+     - Not built yet. The transformer rows stay on ``signoff/pending``.
+   * - R2
+     - The own extraction of a spiral holds under half of Magic's
+       capacitance.
+     - major
+     - The own extractor writes wiring capacitance as explicit C elements.
+     - ``signoff run signoff/primitives.toml`` pex on the four npn13G2 cells,
+       which use the own extraction. The spiral is not built yet.
+   * - R3
+     - A plain replica base feed lets I_C1 follow beta.
+     - major
+     - Beta-compensated replica feed through N R_B.
+     - Issue 4, the LNA operating point at five corners.
+   * - R4
+     - HBT mismatch is 10 % per instance, and the deck merges parallel
+       units unless told not to.
+     - major
+     - The pair is signed off at 8 units a side (npn_pair_n8), every unit
+       is its own instance, and the extractor runs the deck with
+       ``--no_simplify``.
+     - The pair_mismatch row over 30 samples on npn_pair_n8, and the
+       extractor's test that one device line stands for each drawn unit.
+   * - R5
+     - S21 and IIP3 cannot both hold at the probed point, and the IIP3
+       bench's resampling hides IM3.
+     - blocker
+     - Operating point found at schematic level first; IIP3 bench with a
+       fixed 5 ps step.
+     - Issues 3 and 4.
+   * - R6
+     - The assumed coupling of 0.85 to 0.92 cannot be drawn at L2/L1
+       near 4.
+     - major
+     - The sizing calls the transformer model on drawn candidates.
+     - Issue 3, then the transformer rows.
+   * - R7
+     - Scaling one resistor removes only a quarter of the bias.
+     - major
+     - The fault patch cuts the mirror ratio to a quarter.
+     - The LNA's fault list, with the LNA.
+   * - R8
+     - With Magic's default extraction the pair's offset is zero by
+       construction, and Magic gives no wire resistance around an
+       npn13G2 even with ``"rc"``.
+     - minor
+     - The npn13G2 cells name the own extraction, which adds wire
+       resistance from the drawn straps.
+     - ``tests/test_pair_offset.py`` moves the emitter pin of npn_pair_n1
+       off its centre and must see pair.offset_abs_mv rise by the hand
+       value of the trunk resistance.
+   * - R9
+     - Cutting the Monte Carlo count to fit CI breaks the lock.
+     - minor
+     - No sample count is cut. Settling and windows are shortened instead.
+     - The CI time of the first extracted LNA run.
+
+3. Second review
+================
+
+The three cases below were checked by hand calculation against the plan.
+Each held, and each concerns a part that is not drawn yet, so its rule is
+written into the pending row of that part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Rule for the part
+     - Covered by
+   * - S1
+     - An emitter lead of 100 um by 10 um is about 0.065 nH (Grover's
+       straight bar), which adds g_m L / C_tot, about 12 ohm, to Re[Zin].
+       The Lg to T1 mutual inductance is in no netlist either.
+     - major
+     - The emitter and ground leads enter the Greenhouse sum and the
+       inductor3 parameters, and the Lg to T1 mutual inductance is
+       computed by the same code, with the coils spaced until its effect
+       on S11 is negligible.
+     - Pending row ``tfd_lna:spec:s11``.
+   * - S2
+     - A single-instance Q3 beside a 4-unit replica gives I_C3 a sigma of
+       about 11 %, and 1/g_m3 moves Re[Zin] with it, while no mismatch row
+       samples S11.
+     - major
+     - Q3 is built from at least 4 unit instances, and S11 is held to
+       -10 dB over the 30 mismatch samples as a row of the project's own
+       configuration.
+     - Pending row ``tfd_lna:spec:s11_mismatch``.
+   * - S3
+     - Fixed winding resistors leave Q and noise figure optimistic at
+       85 degC, where aluminium wiring has about 20 % more resistance than
+       at 27 degC.
+     - major
+     - The R elements of the inductor2 and inductor3 subcircuits carry the
+       metal's temperature coefficient referred to the ITF's temperature,
+       and xfmr.q_primary is computed from the simulated subcircuit at
+       each corner.
+     - Pending row ``primitives:spec:xfmr_q``.
