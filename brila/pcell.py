@@ -8,7 +8,9 @@ library reads them that way; integers such as Nx stay integers.
 """
 
 import functools
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -33,8 +35,15 @@ def library() -> db.Library:
         if str(path) not in sys.path:
             sys.path.append(str(path))
 
-    # The kit's code imports pya, which the klayout package provides.
-    import sg13g2_pycell_lib  # noqa: F401
+    # The kit's code writes preprocessed modules under fixed names in the temp
+    # folder, so two builds at once race; each import gets a private folder.
+    private = tempfile.mkdtemp(prefix="brila-pcell-")
+    shared, tempfile.tempdir = tempfile.tempdir, private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401
+    finally:
+        tempfile.tempdir = shared
+        shutil.rmtree(private, ignore_errors=True)
 
     found = db.Library.library_by_name(LIBRARY)
     if found is None:

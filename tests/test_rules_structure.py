@@ -179,3 +179,32 @@ def test_missing_file_fails_beside_a_good_one(tmp_path, built):
         code, out, err = run(*order)
         assert code != 0 and out == ""
         assert "no such file" in err
+
+
+# --------------------------------------------------------------------------
+# Cells named by a netlist
+# --------------------------------------------------------------------------
+
+def test_netlist_names_the_cell_to_check(built, tmp_path):
+    folder = built[0].parent
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt npn_pair_n8 CA CB BA BB E SUB\n.ends npn_pair_n8\n")
+    code, out, _ = run("--netlist", netlist, "--gds-folder", folder)
+    assert (code, out) == (0, figures(0, 0))
+
+
+def test_netlist_cell_without_gds_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt nowhere A\n.ends nowhere\n")
+    code, out, err = run("--netlist", netlist, "--gds-folder", tmp_path)
+    assert code != 0 and out == ""
+
+
+@pytest.mark.parametrize("text", [None, "* no subcircuit here\nR1 a b 1k\n"])
+def test_missing_or_empty_netlist_fails(tmp_path, text):
+    netlist = tmp_path / "cells.spice"
+    if text is not None:
+        netlist.write_text(text)
+    code, out, err = run("--netlist", netlist)
+    assert code != 0 and out == ""
+    assert "netlist" in err

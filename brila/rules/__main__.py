@@ -1,13 +1,15 @@
 # ==========================================================================
 # __main__.py  ring and dummy counts over GDS files
 # ==========================================================================
-"""python3 -m brila.rules GDS [GDS ...] prints the two structure figures."""
+"""python3 -m brila.rules [--netlist FILE] [GDS ...] prints the two figures."""
 
 import argparse
 import contextlib
 import glob
 import os
+import re
 import sys
+from pathlib import Path
 
 from brila import tech
 from brila.rules import structure
@@ -18,9 +20,22 @@ def main(arguments=None) -> int:
         prog="python3 -m brila.rules",
         description="Count npn13G2 groups without a closed substrate ring and row ends "
                     "without a dummy, summed over the files.")
-    parser.add_argument("gds", nargs="+", help="GDS files, each with one top cell")
+    parser.add_argument("gds", nargs="*", help="GDS files, each with one top cell")
+    parser.add_argument("--netlist", help="SPICE netlist; the GDS of each subcircuit in it "
+                                          "is checked too")
+    parser.add_argument("--gds-folder", default="build/gds",
+                        help="where the netlist's cells are drawn (default build/gds)")
     options = parser.parse_args(arguments)
     paths = _expanded(options.gds)
+    if options.netlist:
+        try:
+            names = cells_of_netlist(Path(options.netlist))
+        except structure.StructureError as error:
+            print(error, file=sys.stderr)
+            return 1
+        paths += [str(Path(options.gds_folder) / f"{name}.gds") for name in names]
+    if not paths:
+        parser.error("give GDS files or --netlist")
 
     rings = 0
     dummies = 0
@@ -45,6 +60,16 @@ def main(arguments=None) -> int:
     print(f"missing_rings = {rings}")
     print(f"missing_dummies = {dummies}")
     return 0
+
+
+def cells_of_netlist(path: Path) -> list:
+    """Names of the subcircuits that a netlist defines, in order."""
+    if not path.is_file():
+        raise structure.StructureError(f"{path}: netlist does not exist")
+    names = re.findall(r"(?im)^\.subckt\s+(\S+)", path.read_text(errors="replace"))
+    if not names:
+        raise structure.StructureError(f"{path}: netlist defines no subcircuit")
+    return list(dict.fromkeys(names))
 
 
 def _expanded(arguments: list) -> list:
