@@ -1,0 +1,843 @@
+# ==========================================================================
+# extract.py  kit devices with wire resistance and capacitance
+# ==========================================================================
+"""python3 -m brila.extract CELL writes a flat netlist with wire parasitics.
+
+The kit's KLayout LVS deck recognises the devices, one per drawn unit, and
+its lvsdb gives each device's nets and outline. The metal is traced again
+here with a LayoutToNetlist over Metal1 to TopMetal2 of the flattened GDS,
+and each terminal is tied to that metal by geometry. The terminal's Cont or
+EmWind cuts inside the device outline are its contact area.
+
+Resistance comes from klayout.pex with the ITF's sheet and via values.
+Capacitance is plate and edge fringe to the substrate, sidewall coupling on
+one layer and overlap between layers, from the ITF's heights and
+permittivities. Each capacitor sits at the node of its net nearest the shape.
+Diffusion and poly shield nothing, and the fringe from one layer to another
+is left out, so the coupling between stacked nets reads low.
+"""
+
+import argparse
+import os
+import subprocess
+import sys
+from collections import defaultdict
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+import klayout.pex as pex
+
+from brila import tech
+
+EPSILON_0 = 8.8541878128e-18    # F/um
+COUPLING_SPACINGS = 3           # lateral coupling reach, in minimum spacings
+FRINGE_FACTOR = 1.40            # one edge's term, Sakurai and Tamaru
+FRINGE_POWER = 0.222
+RESISTANCE_FLOOR = 1e-3         # ohm, keeps zero-ohm elements out of ngspice
+DECK_TIMEOUT = 900              # s
+
+SPACING_RULES = {
+    "Metal1":    "M1_b",
+    "Metal2":    "Mn_b",
+    "Metal3":    "Mn_b",
+    "Metal4":    "Mn_b",
+    "Metal5":    "Mn_b",
+    "TopMetal1": "TM1_b",
+    "TopMetal2": "TM2_b",
+}
+
+# Terminal order of the schematic's call, by device class
+TERMINALS = {
+    "npn13g2": ("C", "B", "E", "S"),
+}
+
+# The cut that lands each terminal on Metal1, and whether it lies over the
+# base block. A terminal not listed, such as the substrate, has no contact.
+CONTACTS = {
+    "npn13g2": {
+        "C": ("Cont",   "off"),
+        "B": ("Cont",   "over"),
+        "E": ("EmWind", None),
+    },
+}
+BASE_BLOCK = "nSD.block"
+
+# A substrate tap is a Cont on p+ Activ outside any well and any device.
+TAP_LAYERS = ("Cont", "Activ", "pSD")
+TAP_EXCLUDED = "NWell"
+
+
+class ExtractError(RuntimeError):
+    """The extraction cannot be carried out. The message is one line."""
+
+
+# --------------------------------------------------------------------------
+# Schematic
+# --------------------------------------------------------------------------
+
+@dataclass
+class Call:
+    name: str
+    nets: list
+    model: str
+    parameters: dict
+
+
+@dataclass
+class Schematic:
+    name: str
+    ports: list
+    calls: list
+
+
+def read_schematic(path: Path, cell: str) -> Schematic:
+    """The cell's .subckt: its port order and its subcircuit calls."""
+    if not path.is_file():
+        raise ExtractError(f"schematic {path} does not exist")
+
+    # Logical lines
+    lines = []
+    for number, raw in enumerate(path.read_text().splitlines(), 1):
+        text = raw.strip()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+"):
+            if not lines:
+                raise ExtractError(f"{path}:{number}: continuation with no line before it")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + text[1:].strip())
+            continue
+        lines.append((number, text))
+
+    # Cards
+    name, ports, calls, closed = None, None, [], False
+    for number, text in lines:
+        words = text.split()
+        keyword = words[0].lower()
+        opened = ports is not None and not closed
+        if keyword == ".subckt" and ports is None and len(words) >= 2:
+            name, ports = words[1], words[2:]
+        elif keyword == ".ends" and opened:
+            closed = True
+        elif keyword.startswith("x") and opened:
+            first = next((index for index, word in enumerate(words) if "=" in word), len(words))
+            settings = words[first:]
+            if first < 3 or any("=" not in word for word in settings):
+                raise ExtractError(f"{path}:{number}: unparsed line: {text}")
+            parameters = dict(word.split("=", 1) for word in settings)
+            calls.append(Call(words[0], words[1:first - 1], words[first - 1], parameters))
+        else:
+            raise ExtractError(f"{path}:{number}: unparsed line: {text}")
+    if ports is None or not closed:
+        raise ExtractError(f"{path} holds no complete .subckt")
+    if name != cell:
+        raise ExtractError(f"{path} describes {name}, not {cell}")
+    return Schematic(name, ports, calls)
+
+
+# --------------------------------------------------------------------------
+# Layout
+# --------------------------------------------------------------------------
+
+def read_layout(path: Path, cell: str) -> tuple:
+    """A flattened copy of the cell, read from its GDS."""
+    if not path.is_file():
+        raise ExtractError(f"GDS {path} does not exist")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise ExtractError(f"GDS {path} cannot be read: {_first_line(error)}") from None
+    top = layout.cell(cell)
+    if top is None:
+        raise ExtractError(f"GDS {path} holds no cell {cell}")
+    top.flatten(True)
+    return layout, top
+
+
+def layer_index(layout: db.Layout, name: str) -> int:
+    number, datatype = tech.layer(name)
+    return layout.layer(number, datatype)
+
+
+def _first_line(error: Exception) -> str:
+    text = str(error).strip()
+    return text.splitlines()[0] if text else type(error).__name__
+
+
+def _where(box: db.Box, dbu: float) -> str:
+    centre = box.center()
+    return f"({centre.x * dbu:.3f}, {centre.y * dbu:.3f}) um"
+
+
+# --------------------------------------------------------------------------
+# Kit deck
+# --------------------------------------------------------------------------
+
+def run_deck(gds: Path, schematic: Path, cell: str, work: Path) -> tuple:
+    """Paths of the lvsdb and netlist of the kit's LVS deck, run unsimplified."""
+    deck = tech.klayout_root() / "tech" / "lvs" / "run_lvs.py"
+    if not deck.is_file():
+        raise ExtractError(f"the kit's LVS deck {deck} is missing")
+    work.mkdir(parents=True, exist_ok=True)
+    database = work / f"{cell}.lvsdb"
+    netlist = work / f"{cell}_extracted.cir"
+    for stale in (database, netlist):
+        stale.unlink(missing_ok=True)
+
+    python = os.environ.get("PYTHON_EXE") or sys.executable
+    command = [python, str(deck), f"--layout={gds.resolve()}",
+               f"--netlist={schematic.resolve()}", f"--run_dir={work.resolve()}",
+               f"--topcell={cell}", "--no_simplify", "--run_mode=deep"]
+    log = work / "deck.log"
+    try:
+        with open(log, "w") as stream:
+            subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT,
+                           timeout=DECK_TIMEOUT, check=False)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise ExtractError(f"the kit's LVS deck did not run: {_first_line(error)}") from None
+    if not database.is_file():
+        raise ExtractError(f"the kit's LVS deck wrote no {database.name} (log in {log})")
+    return database, netlist
+
+
+# --------------------------------------------------------------------------
+# Devices from the deck
+# --------------------------------------------------------------------------
+
+@dataclass
+class Device:
+    model: str
+    nets: dict                  # terminal -> the deck's net name
+    nx: int
+    outline: db.Box
+    name: str = ""
+    nodes: dict = field(default_factory=dict)   # terminal -> (net key, port group)
+
+
+def read_devices(database: Path, netlist: Path, cell: str) -> list:
+    lvs = db.LayoutVsSchematic()
+    try:
+        lvs.read(str(database))
+    except RuntimeError as error:
+        raise ExtractError(f"{database} cannot be read: {_first_line(error)}") from None
+    circuit = lvs.netlist().circuit_by_name(cell)
+    if circuit is None:
+        # A layout without devices leaves the deck's netlist empty.
+        return []
+    if any(True for _ in circuit.each_subcircuit()):
+        raise ExtractError(f"the deck's netlist of {cell} keeps subcircuits, "
+                           "and only a flat device list can be matched")
+
+    devices = []
+    for device in circuit.each_device():
+        model = device.device_class().name
+        if model.lower() not in TERMINALS:
+            raise ExtractError(f"the layout holds a {model}, which the extractor cannot connect")
+        nets, outline = {}, db.Box()
+        for definition in device.device_class().terminal_definitions():
+            net = device.net_for_terminal(definition.id())
+            if net is None:
+                raise ExtractError(f"terminal {definition.name} of a {model} is unconnected")
+            nets[definition.name] = net.name or net.expanded_name()
+            if definition.name == "S":
+                continue
+            for reference in net.each_terminal():
+                if reference.device().id() == device.id() \
+                        and reference.terminal_id() == definition.id():
+                    for region in lvs.shapes_of_terminal(reference, db.ICplxTrans()).values():
+                        outline += region.bbox()
+        devices.append(Device(model, nets, int(round(device.parameter("Nx"))), outline))
+
+    written = _device_lines(netlist)
+    if written != len(devices):
+        raise ExtractError(f"the deck's {netlist.name} holds {written} devices, "
+                           f"its lvsdb {len(devices)}")
+    return devices
+
+
+def _device_lines(netlist: Path) -> int:
+    if not netlist.is_file():
+        raise ExtractError(f"the kit's LVS deck wrote no {netlist.name}")
+    lines = (text.strip() for text in netlist.read_text().splitlines())
+    return sum(1 for text in lines if text and not text.startswith(("*", ".", "+")))
+
+
+# --------------------------------------------------------------------------
+# Metal nets
+# --------------------------------------------------------------------------
+
+@dataclass
+class Port:
+    group: int                  # index into Net.groups
+    layer: int                  # layout layer index
+    polygons: list              # convex db.Polygon, none for a point port
+    point: db.Point
+
+
+@dataclass
+class Net:
+    name: str
+    shapes: dict                # layer index -> merged db.Region
+    groups: list = field(default_factory=list)      # node name of each port group
+    ports: list = field(default_factory=list)
+
+    def main_node(self) -> str:
+        return self.name if self.name in self.groups else self.groups[0]
+
+
+class Metal:
+    """Connectivity of Metal1 to TopMetal2 in the flattened cell."""
+
+    def __init__(self, layout: db.Layout, top: db.Cell):
+        self.layout = layout
+        self.top = top
+        self.dbu = layout.dbu
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+        self.metals = {name: layer_index(layout, name) for name in tech.METALS}
+        self.cuts = {name: layer_index(layout, name) for name in tech.VIAS}
+        self.regions = {index: self.l2n.make_layer(index, name) for name, index
+                        in list(self.metals.items()) + list(self.cuts.items())}
+
+        # Connectivity and labels
+        for name, index in self.metals.items():
+            self.l2n.connect(self.regions[index])
+            for kind in ("text", "pin"):
+                texts = self.l2n.make_text_layer(layer_index(layout, f"{name}.{kind}"),
+                                                 f"{name}.{kind}")
+                self.l2n.connect(self.regions[index], texts)
+        for lower, cut, upper in zip(tech.METALS, tech.VIAS, tech.METALS[1:]):
+            self.l2n.connect(self.regions[self.cuts[cut]], self.regions[self.metals[lower]])
+            self.l2n.connect(self.regions[self.cuts[cut]], self.regions[self.metals[upper]])
+        self.l2n.extract_netlist()
+
+        # Every net's metal, for shielding
+        self.flat = {index: db.Region(top.begin_shapes_rec(index)).merged()
+                     for index in self.metals.values()}
+
+    def net_at(self, metal: str, point: db.Point):
+        return self.l2n.probe_net(self.regions[self.metals[metal]], point)
+
+    def shapes(self, net) -> dict:
+        found = {}
+        for index, region in self.regions.items():
+            shapes = self.l2n.shapes_of_net(net, region, True)
+            if not shapes.is_empty():
+                found[index] = shapes.merged()
+        return found
+
+    def labels(self) -> list:
+        """(text, metal, point, pin polygon or None) of every label on metal."""
+        found = []
+        for metal in self.metals:
+            pins = db.Region(self.top.begin_shapes_rec(layer_index(self.layout, f"{metal}.pin")))
+            for kind in ("text", "pin"):
+                shapes = self.top.begin_shapes_rec(layer_index(self.layout, f"{metal}.{kind}"))
+                while not shapes.at_end():
+                    shape = shapes.shape()
+                    if shape.is_text():
+                        text = shape.text.transformed(shapes.trans())
+                        point = text.position()
+                        pin = next((polygon for polygon in pins.each()
+                                    if polygon.inside(point)), None)
+                        found.append((text.string, metal, point, pin))
+                    shapes.next()
+        return found
+
+
+def contact_areas(layout: db.Layout, top: db.Cell, device: Device) -> dict:
+    """Terminal -> Region of its contact cuts inside the device outline."""
+    outline = db.Region(device.outline)
+    block = db.Region(top.begin_shapes_rec(layer_index(layout, BASE_BLOCK))) & outline
+    found = {}
+    for terminal, (cut, relation) in CONTACTS[device.model.lower()].items():
+        cuts = db.Region(top.begin_shapes_rec(layer_index(layout, cut))).inside(outline)
+        if relation == "over":
+            cuts = cuts.overlapping(block)
+        elif relation == "off":
+            cuts = cuts.not_overlapping(block)
+        if cuts.is_empty():
+            raise ExtractError(f"a {device.model} at {_where(device.outline, layout.dbu)} "
+                               f"has no {cut} for its {terminal} terminal")
+        found[terminal] = cuts
+    return found
+
+
+def _convex(region: db.Region) -> list:
+    pieces = []
+    for polygon in region.each_merged():
+        pieces.extend(polygon.decompose_convex())
+    return pieces
+
+
+def collect_nets(metal: Metal, devices: list, schematic: Schematic) -> dict:
+    """Metal nets that carry a label or a device terminal, with their ports."""
+    layout, top, metal1 = metal.layout, metal.top, metal.metals["Metal1"]
+    nets = {}                   # cluster id -> Net
+    deck_names = defaultdict(set)
+
+    def net_for(found) -> Net:
+        if found.cluster_id not in nets:
+            nets[found.cluster_id] = Net("", metal.shapes(found))
+        return nets[found.cluster_id]
+
+    # Labels
+    for text, layer_name, point, pin in metal.labels():
+        found = metal.net_at(layer_name, point)
+        if found is None:
+            raise ExtractError(f"label {text} at {point.x * metal.dbu:.3f}, "
+                               f"{point.y * metal.dbu:.3f} um lies off {layer_name}")
+        net = net_for(found)
+        index = metal.metals[layer_name]
+        polygons = _convex(db.Region(pin) & net.shapes[index]) if pin is not None else []
+        net.groups.append(text)
+        net.ports.append(Port(len(net.groups) - 1, index, polygons, point))
+
+    # Device terminals
+    for device in devices:
+        where = _where(device.outline, layout.dbu)
+        for terminal, cuts in contact_areas(layout, top, device).items():
+            owners = set()
+            for polygon in cuts.each_merged():
+                found = metal.net_at("Metal1", polygon.bbox().center())
+                if found is None:
+                    raise ExtractError(f"{terminal} of a {device.model} at {where} has no Metal1")
+                net_for(found)
+                owners.add(found.cluster_id)
+            if len(owners) != 1:
+                raise ExtractError(f"{terminal} of a {device.model} at {where} lands on "
+                                   f"{len(owners)} separate metal nets")
+            key = owners.pop()
+            net = nets[key]
+            deck_names[key].add(device.nets[terminal])
+            net.groups.append(None)
+            group = len(net.groups) - 1
+            for polygon in _convex(cuts & net.shapes[metal1]):
+                net.ports.append(Port(group, metal1, [polygon], polygon.bbox().center()))
+            device.nodes[terminal] = (key, group)
+
+    # Net names, labels first
+    for key, net in nets.items():
+        labels = [text for text in net.groups if text is not None]
+        deck = deck_names.get(key, set())
+        if len(deck) > 1:
+            raise ExtractError(f"one metal net reaches terminals of the deck's nets "
+                               f"{' and '.join(sorted(deck))}")
+        named = [name for name in deck if not name.startswith("$")]
+        if labels:
+            in_order = [port for port in schematic.ports if port in labels]
+            net.name = in_order[0] if in_order else sorted(labels)[0]
+            if named and named[0] not in labels:
+                raise ExtractError(f"the metal net labelled {net.name} reaches terminals "
+                                   f"of the deck's net {named[0]}")
+        elif named:
+            net.name = named[0]
+        else:
+            net.name = f"net{key}"
+
+    # One name on two metal nets means a join below Metal1.
+    seen = set()
+    for net in nets.values():
+        if net.name in seen:
+            raise ExtractError(f"net {net.name} is joined only below Metal1, "
+                               "which the extractor does not model")
+        seen.add(net.name)
+    return nets
+
+
+def tap_nets(metal: Metal, devices: list, nets: dict) -> list:
+    """Names of the nets whose Metal1 lands on a substrate tap."""
+    layout, top = metal.layout, metal.top
+    taps = None
+    for name in TAP_LAYERS:
+        region = db.Region(top.begin_shapes_rec(layer_index(layout, name)))
+        taps = region if taps is None else taps & region
+    taps -= db.Region(top.begin_shapes_rec(layer_index(layout, TAP_EXCLUDED)))
+    for device in devices:
+        taps -= db.Region(device.outline)
+    found = set()
+    for polygon in taps.each_merged():
+        net = metal.net_at("Metal1", polygon.bbox().center())
+        if net is not None and net.cluster_id in nets:
+            found.add(nets[net.cluster_id].name)
+    return sorted(found)
+
+
+# --------------------------------------------------------------------------
+# Device names
+# --------------------------------------------------------------------------
+
+def name_devices(devices: list, nets: dict, schematic: Schematic) -> None:
+    """Give each device the name of a schematic call on the same nets.
+
+    Calls on the same nets take their names in layout order, rows bottom up
+    and each row left to right, which is the order the generators number in.
+    """
+    wanted = defaultdict(list)
+    for call in schematic.calls:
+        text = call.parameters.get("Nx", call.parameters.get("nx", "1"))
+        try:
+            nx = int(float(text))
+        except ValueError:
+            raise ExtractError(f"schematic call {call.name} has Nx={text}") from None
+        wanted[(call.model.lower(), tuple(call.nets), nx)].append(call.name)
+
+    found = defaultdict(list)
+    for device in devices:
+        names = tuple(terminal_net(device, terminal, nets)
+                      for terminal in TERMINALS[device.model.lower()])
+        found[(device.model.lower(), names, device.nx)].append(device)
+
+    for key in sorted(set(wanted) | set(found)):
+        model, names, nx = key
+        have, want = found.get(key, []), wanted.get(key, [])
+        if len(have) != len(want):
+            raise ExtractError(f"the layout holds {len(have)} {model} Nx={nx} on "
+                               f"{' '.join(names)}, the schematic {len(want)}")
+        have.sort(key=lambda device: (device.outline.center().y, device.outline.center().x))
+        for device, name in zip(have, want):
+            device.name = name
+
+
+def terminal_net(device: Device, terminal: str, nets: dict) -> str:
+    if terminal in device.nodes:
+        return nets[device.nodes[terminal][0]].name
+    name = device.nets[terminal]
+    if not any(net.name == name for net in nets.values()):
+        raise ExtractError(f"the deck's net {name} reaches no metal")
+    return name
+
+
+# --------------------------------------------------------------------------
+# Resistance
+# --------------------------------------------------------------------------
+
+@dataclass
+class Network:
+    resistors: dict             # (node, node) -> ohm
+    anchors: list               # (node, x um, y um) where capacitance may attach
+
+
+def resistance_technology(metal: Metal) -> pex.RExtractorTech:
+    stack = tech.stack()
+    technology = pex.RExtractorTech()
+    for name, index in metal.metals.items():
+        conductor = pex.RExtractorTechConductor()
+        conductor.layer = index
+        conductor.resistance = stack.conductors[name].sheet_resistance
+        technology.add_conductor(conductor)
+    for lower, cut, upper in zip(tech.METALS, tech.VIAS, tech.METALS[1:]):
+        if cut not in stack.cuts:
+            raise ExtractError(f"the ITF gives no resistance for {cut}")
+        via = pex.RExtractorTechVia()
+        via.cut_layer = metal.cuts[cut]
+        via.bottom_conductor = metal.metals[lower]
+        via.top_conductor = metal.metals[upper]
+        # klayout.pex takes ohm um2 and divides by the drawn cut area.
+        via.resistance = stack.cuts[cut].resistance * stack.cuts[cut].area
+        technology.add_via(via)
+    return technology
+
+
+def resist(metal: Metal, technology: pex.RExtractorTech, net: Net) -> Network:
+    """The R network of one net between its port groups, with named nodes."""
+    names = list(net.groups)
+    counter = 0
+    for index, name in enumerate(names):
+        if name is None:
+            counter += 1
+            names[index] = f"{net.name}_{counter}"
+    net.groups = names
+    anchors = [(names[port.group], port.point.x * metal.dbu, port.point.y * metal.dbu)
+               for port in net.ports]
+
+    # Ports by layer
+    polygon_ports, vertex_ports, owners = defaultdict(list), defaultdict(list), {}
+    for port in net.ports:
+        if port.polygons:
+            for polygon in port.polygons:
+                owners[("polygon", port.layer, len(polygon_ports[port.layer]))] = port.group
+                polygon_ports[port.layer].append(polygon)
+        else:
+            owners[("vertex", port.layer, len(vertex_ports[port.layer]))] = port.group
+            vertex_ports[port.layer].append(port.point)
+    if len(set(owners.values())) < 2:
+        return Network({}, anchors)
+
+    try:
+        network = pex.RNetExtractor(metal.dbu).extract(technology, dict(net.shapes),
+                                                       dict(vertex_ports), dict(polygon_ports))
+    except RuntimeError as error:
+        raise ExtractError(f"klayout.pex failed on net {net.name}: {_first_line(error)}") from None
+
+    # Node names
+    node_names = {}
+    for node in network.each_node():
+        kind = node.type()
+        if kind == pex.RNodeType.PolygonPort:
+            name = names[owners[("polygon", node.layer(), node.port_index())]]
+        elif kind == pex.RNodeType.VertexPort:
+            name = names[owners[("vertex", node.layer(), node.port_index())]]
+        else:
+            counter += 1
+            name = f"{net.name}_{counter}"
+        node_names[node.object_id()] = name
+        centre = node.location().center()
+        anchors.append((name, centre.x, centre.y))
+
+    # Join elements by node name. The cuts of one terminal form one node, so the
+    # metal between them drops out.
+    conductances = defaultdict(float)
+    for element in network.each_element():
+        start = node_names[element.a().object_id()]
+        end = node_names[element.b().object_id()]
+        if start != end:
+            conductances[tuple(sorted((start, end)))] += 1.0 / max(element.resistance(),
+                                                                   RESISTANCE_FLOOR)
+    reached = {name for pair in conductances for name in pair}
+    lost = sorted(set(names) - reached)
+    if lost:
+        raise ExtractError(f"net {net.name}: ports {' '.join(lost)} are not reached by its metal")
+    return Network({pair: 1.0 / value for pair, value in conductances.items()}, anchors)
+
+
+# --------------------------------------------------------------------------
+# Capacitance
+# --------------------------------------------------------------------------
+
+class Dielectric:
+    """The ITF's dielectric layers as a function of height."""
+
+    def __init__(self):
+        self.layers = tech.stack().dielectrics
+
+    def gap(self, low: float, high: float) -> float:
+        """Sum of thickness over permittivity between two heights, um."""
+        total = 0.0
+        for layer in self.layers:
+            bottom = max(low, layer.height)
+            top = min(high, layer.height + layer.thickness)
+            if top > bottom:
+                total += (top - bottom) / layer.permittivity
+        summit = self.layers[-1].height + self.layers[-1].thickness
+        if high > summit:
+            total += (high - max(low, summit)) / self.layers[-1].permittivity
+        return total
+
+    def permittivity_at(self, height: float) -> float:
+        for layer in self.layers:
+            if layer.height <= height < layer.height + layer.thickness:
+                return layer.permittivity
+        return self.layers[-1].permittivity
+
+
+class Capacitors:
+    """Capacitors between named nodes, each at the nearest node of its nets."""
+
+    def __init__(self, anchors: dict, substrate: str, substrate_net: str):
+        self.anchors = anchors
+        self.substrate = substrate
+        self.substrate_net = substrate_net
+        self.farads = defaultdict(float)
+
+    def nearest(self, net: str, x: float, y: float) -> str:
+        return min(self.anchors[net],
+                   key=lambda anchor: (anchor[1] - x) ** 2 + (anchor[2] - y) ** 2)[0]
+
+    def add(self, first: str, second, x: float, y: float, farads: float) -> None:
+        """A capacitor from net `first` to net `second`, or to the substrate for None."""
+        # The substrate net's own metal sits at the substrate's potential.
+        if second is None and first == self.substrate_net:
+            return
+        start = self.nearest(first, x, y)
+        end = self.substrate if second is None else self.nearest(second, x, y)
+        if start != end and farads > 0:
+            self.farads[tuple(sorted((start, end)))] += farads
+
+
+def capacitances(metal: Metal, nets: dict, capacitors: Capacitors) -> None:
+    stack = tech.stack()
+    dielectric = Dielectric()
+    dbu = metal.dbu
+    order = list(metal.metals.items())
+    kept = list(nets.values())
+
+    # Plate and fringe to the substrate
+    below = db.Region()
+    for name, index in order:
+        conductor = stack.conductors[name]
+        gap = dielectric.gap(0.0, conductor.height)
+        plate = EPSILON_0 / gap
+        fringe = EPSILON_0 * conductor.height / gap * FRINGE_FACTOR \
+            * (conductor.thickness / conductor.height) ** FRINGE_POWER
+        for net in kept:
+            for polygon in net.shapes.get(index, db.Region()).each():
+                piece = db.Region(polygon)
+                area = (piece - below).area() * dbu * dbu
+                length = piece.edges().outside_part(below).length() * dbu
+                centre = polygon.bbox().center()
+                capacitors.add(net.name, None, centre.x * dbu, centre.y * dbu,
+                               plate * area + fringe * length)
+        below = (below + metal.flat[index]).merged()
+
+    # Sidewall coupling on one layer
+    for name, index in order:
+        conductor = stack.conductors[name]
+        reach = int(round(COUPLING_SPACINGS * tech.rule(SPACING_RULES[name]) / dbu)) + 1
+        permittivity = dielectric.permittivity_at(conductor.height + conductor.thickness / 2)
+        present = [net for net in kept if index in net.shapes]
+        for position, first in enumerate(present):
+            for second in present[position + 1:]:
+                pairs = first.shapes[index].separation_check(
+                    second.shapes[index], reach, False, db.Metrics.Projection)
+                for pair in pairs.each():
+                    distance = pair.distance() * dbu
+                    if distance <= 0:
+                        continue
+                    length = (pair.first.length() + pair.second.length()) / 2 * dbu
+                    centre = pair.bbox().center()
+                    capacitors.add(first.name, second.name, centre.x * dbu, centre.y * dbu,
+                                   EPSILON_0 * permittivity * conductor.thickness
+                                   * length / distance)
+
+    # Overlap between layers, shielded by any metal between them
+    for level, (low_name, low_index) in enumerate(order):
+        low = stack.conductors[low_name]
+        between = db.Region()
+        for high_name, high_index in order[level + 1:]:
+            high = stack.conductors[high_name]
+            per_area = EPSILON_0 / dielectric.gap(low.height + low.thickness, high.height)
+            for upper in kept:
+                if high_index not in upper.shapes:
+                    continue
+                exposed = upper.shapes[high_index] - between
+                for lower in kept:
+                    if lower is upper or low_index not in lower.shapes:
+                        continue
+                    for polygon in (exposed & lower.shapes[low_index]).each():
+                        centre = polygon.bbox().center()
+                        capacitors.add(upper.name, lower.name, centre.x * dbu, centre.y * dbu,
+                                       per_area * polygon.area() * dbu * dbu)
+            between = (between + metal.flat[high_index]).merged()
+
+
+# --------------------------------------------------------------------------
+# Netlist
+# --------------------------------------------------------------------------
+
+@dataclass
+class Result:
+    text: str
+    farads: float
+    resistors: int
+    devices: int
+
+
+def extract(cell: str, gds: Path, schematic_path: Path, work: Path) -> Result:
+    """The netlist text. Nothing is written outside the work folder."""
+    schematic = read_schematic(schematic_path, cell)
+    layout, top = read_layout(gds, cell)
+    database, deck_netlist = run_deck(gds, schematic_path, cell, work)
+    devices = read_devices(database, deck_netlist, cell)
+
+    # Nets and device names
+    metal = Metal(layout, top)
+    nets = collect_nets(metal, devices, schematic)
+    missing = [port for port in schematic.ports
+               if not any(port in net.groups for net in nets.values())]
+    if missing:
+        raise ExtractError(f"ports {' '.join(missing)} have no label on metal")
+    name_devices(devices, nets, schematic)
+
+    # Resistance
+    technology = resistance_technology(metal)
+    resistors, anchors = {}, {}
+    for net in sorted(nets.values(), key=lambda net: net.name):
+        network = resist(metal, technology, net)
+        resistors.update(network.resistors)
+        anchors[net.name] = network.anchors
+
+    # Device lines
+    by_name = {net.name: net for net in nets.values()}
+    order = {call.name: index for index, call in enumerate(schematic.calls)}
+    lines, substrates = [], set()
+    for device in sorted(devices, key=lambda device: order[device.name]):
+        nodes = []
+        for terminal in TERMINALS[device.model.lower()]:
+            if terminal in device.nodes:
+                key, group = device.nodes[terminal]
+                nodes.append(nets[key].groups[group])
+                continue
+            node = by_name[terminal_net(device, terminal, nets)].main_node()
+            nodes.append(node)
+            if terminal == "S":
+                substrates.add(node)
+        lines.append(f"{device.name} {' '.join(nodes)} {device.model} Nx={device.nx}")
+    if len(substrates) > 1:
+        raise ExtractError(f"devices sit on substrates {' '.join(sorted(substrates))}")
+
+    # Substrate node, from the devices, else a tapped net, else ground
+    taps = tap_nets(metal, devices, nets)
+    if substrates:
+        substrate = substrates.pop()
+    elif taps:
+        substrate = by_name[taps[0]].main_node()
+    else:
+        substrate = "0"
+    substrate_net = next((net.name for net in nets.values() if substrate in net.groups), None)
+
+    # Capacitance
+    capacitors = Capacitors(anchors, substrate, substrate_net)
+    capacitances(metal, nets, capacitors)
+
+    # Text
+    for number, ((start, end), ohms) in enumerate(sorted(resistors.items()), 1):
+        lines.append(f"R{number} {start} {end} {ohms:.6g}")
+    for number, ((start, end), farads) in enumerate(sorted(capacitors.farads.items()), 1):
+        lines.append(f"C{number} {start} {end} {farads:.6g}")
+    total = sum(capacitors.farads.values())
+    header = (f"* {cell}  wire parasitics by brila.extract: {total * 1e15:.4g} fF in "
+              f"{len(capacitors.farads)} capacitors, {len(resistors)} resistors, "
+              f"{len(devices)} devices")
+    text = "\n".join([header, f".subckt {cell} {' '.join(schematic.ports)}", *lines,
+                      f".ends {cell}"]) + "\n"
+    return Result(text, total, len(resistors), len(devices))
+
+
+# --------------------------------------------------------------------------
+# Command line
+# --------------------------------------------------------------------------
+
+def main(arguments=None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m brila.extract")
+    parser.add_argument("cell")
+    parser.add_argument("--gds", help="default build/gds/CELL.gds")
+    parser.add_argument("--schematic", help="default build/netlist/CELL.spice")
+    parser.add_argument("--out", help="default build/extracted/CELL.spice")
+    parser.add_argument("--work", help="default build/extract/CELL")
+    options = parser.parse_args(arguments)
+    cell = options.cell
+    gds = Path(options.gds or f"build/gds/{cell}.gds")
+    schematic = Path(options.schematic or f"build/netlist/{cell}.spice")
+    out = Path(options.out or f"build/extracted/{cell}.spice")
+    work = Path(options.work or f"build/extract/{cell}")
+
+    # Remove the old netlist first, so that a failed run leaves none behind.
+    out.unlink(missing_ok=True)
+    try:
+        result = extract(cell, gds, schematic, work)
+    except RuntimeError as error:
+        print(f"extract: {cell}: {_first_line(error)}", file=sys.stderr)
+        return 1
+
+    out.parent.mkdir(parents=True, exist_ok=True)
+    partial = out.with_name(out.name + ".partial")
+    partial.write_text(result.text)
+    partial.replace(out)
+    print(f"{cell}: {result.devices} devices, {result.resistors} resistors, "
+          f"{result.farads * 1e15:.4g} fF in {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
