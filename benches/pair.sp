@@ -11,6 +11,9 @@ Ib    vcc  cb   100u
 * Pair, collector tied to base on each side
 Xdut  ca cb ca cb 0 0  npn_pair_n8
 
+* Offsets of a few uV are read, far below the default voltage tolerance.
+.options reltol=1e-6 vntol=1e-10
+
 .control
 op
 let offset = (v(ca) - v(cb)) * 1000
