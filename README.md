@@ -41,9 +41,10 @@ The table lists where each part lives.
 | brila/cells/ | one generator a cell: guard_ring, npn_pair, npn_array |
 | brila/extract.py | own R and C extraction on top of the kit's device recognition |
 | brila/rules/ | own structure check of guard rings and dummies |
+| brila/netcheck.py | net trace of a cell without devices, standing in for LVS on the lone ring |
 | benches/ | ngspice decks that `signoff` runs |
 | signoff/ | configurations, locked limits and the pending list |
-| doc/ | design review table and datasheets |
+| doc/ | design review table and the primitives' datasheet |
 | tests/ | pytest, own cases, fixtures and planted faults |
 
 ## 4. Make targets
