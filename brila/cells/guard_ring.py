@@ -67,6 +67,12 @@ def draw(drawing: route.Drawing, inner: db.DBox, width: float = WIDTH) -> db.DBo
     return outer
 
 
+def label(drawing: route.Drawing, inner: db.DBox, width: float = WIDTH) -> None:
+    """The SUB pin on the ring's left side, level with the inner box's bottom."""
+    drawing.label("Metal1", PORT, db.DBox(inner.left - width, inner.bottom,
+                                          inner.left, inner.bottom + width))
+
+
 def _ring(layout: db.Layout, outer: db.DBox, inner: db.DBox) -> db.Region:
     return db.Region(outer.to_itype(layout.dbu)) - db.Region(inner.to_itype(layout.dbu))
 
@@ -85,8 +91,9 @@ def build(inner_width: float, inner_height: float, width: float = WIDTH) -> Buil
     layout = pcell.new_layout()
     cell = layout.create_cell(name(inner_width, inner_height))
     drawing = route.Drawing(layout, cell)
-    outer = draw(drawing, db.DBox(0, 0, inner_width, inner_height), width)
-    drawing.label("Metal1", PORT, db.DBox(outer.left, 0, outer.left + width, width))
+    inner = db.DBox(0, 0, inner_width, inner_height)
+    draw(drawing, inner, width)
+    label(drawing, inner, width)
     netlist = [f".subckt {cell.name} {PORT}", f".ends {cell.name}"]
     return Built(layout, cell, [PORT], netlist, {"inner_width": inner_width,
                                                  "inner_height": inner_height,

@@ -3,8 +3,6 @@
 # ==========================================================================
 """M npn13G2 units strapped into one device, each unit its own instance."""
 
-import klayout.db as db
-
 from brila import pcell, place, route
 from brila.cells import guard_ring, npn_rows
 from brila.cells.built import Built
@@ -37,12 +35,9 @@ def build(units: int, nx: int, rows: int = 1) -> Built:
     placed = npn_rows.draw(drawing, nx, pattern, NETS, "E", TRUNK)
 
     inner = placed.extent.enlarged(RING_CLEARANCE, RING_CLEARANCE)
-    outer = guard_ring.draw(drawing, inner)
+    guard_ring.draw(drawing, inner)
+    guard_ring.label(drawing, inner)
     placed.tie_dummies(inner, guard_ring.WIDTH)
-    drawing.label("Metal1", "SUB", db.DBox(outer.left, inner.bottom, inner.left,
-                                                 inner.bottom + guard_ring.WIDTH))
 
-    netlist = [f".subckt {cell.name} {' '.join(PORTS)}"]
-    netlist += [device.line() for device in placed.devices]
-    netlist.append(f".ends {cell.name}")
+    netlist = placed.netlist(cell.name, PORTS)
     return Built(layout, cell, PORTS, netlist, {"units": units, "nx": nx, "rows": rows})

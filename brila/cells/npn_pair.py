@@ -8,8 +8,6 @@ every column holds one unit of each side. A dummy ends every row, and a
 ptap ring closes the cell.
 """
 
-import klayout.db as db
-
 from brila import pcell, place, route
 from brila.cells import guard_ring, npn_rows
 from brila.cells.built import Built
@@ -43,13 +41,10 @@ def build(units: int, nx: int = 1) -> Built:
     rows = npn_rows.draw(drawing, nx, pattern, NETS, "E", TRUNK)
 
     inner = rows.extent.enlarged(RING_CLEARANCE, RING_CLEARANCE)
-    outer = guard_ring.draw(drawing, inner)
+    guard_ring.draw(drawing, inner)
+    guard_ring.label(drawing, inner)
     rows.tie_dummies(inner, guard_ring.WIDTH)
-    drawing.label("Metal1", "SUB", db.DBox(outer.left, inner.bottom, inner.left,
-                                                 inner.bottom + guard_ring.WIDTH))
 
-    netlist = [f".subckt {cell.name} {' '.join(PORTS)}"]
-    netlist += [device.line() for device in rows.devices]
-    netlist.append(f".ends {cell.name}")
+    netlist = rows.netlist(cell.name, PORTS)
     return Built(layout, cell, PORTS, netlist, {"units": units, "nx": nx,
                                                 "pattern": "/".join(pattern)})

@@ -79,6 +79,11 @@ class Rows:
     devices: list = field(default_factory=list)
     extent: db.DBox = None
 
+    def netlist(self, name: str, ports: list) -> list:
+        return ([f".subckt {name} {' '.join(ports)}"]
+                + [device.line() for device in self.devices]
+                + [f".ends {name}"])
+
     def tie_dummies(self, inner: db.DBox, ring_width: float) -> None:
         """Short each end dummy's collector, base and emitter to the ring."""
         for row_index, row in enumerate(self.pattern):
