@@ -12,8 +12,8 @@ Brila design review findings
 
 This table follows the findings of the two reviews of the plan. The first
 review gave R1 to R9. The second review gave three cases, S1 to S3, which
-were worked by hand calculation only and which all concern parts that are
-not drawn yet. Each row names the fix taken into the design, or the reason
+concern parts that are not drawn yet and were checked only with closed-form
+estimates, not by simulation. Each row names the fix taken into the design, or the reason
 for none, and the test or run that covers it. Where the part does not exist
 yet, the row names the issue or the pending row that will carry it.
 
@@ -97,9 +97,11 @@ below.
 3. Second review
 ================
 
-The three cases below were checked by hand calculation against the plan.
-Each held, and each concerns a part that is not drawn yet, so its rule is
-written into the pending row of that part.
+The three cases below were checked against the plan with closed-form
+estimates. S1 uses Grover's formula for a straight bar, S2 the area spread of
+the kit's mismatch model and S3 the temperature coefficient of aluminium
+wiring. Each held, and each concerns a part that is not drawn yet, so its
+rule is written into the pending row of that part.
 
 .. list-table::
    :header-rows: 1
