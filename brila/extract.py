@@ -29,6 +29,7 @@ import klayout.db as db
 import klayout.pex as pex
 
 from brila import tech
+from brila.gds import GdsError, read as read_gds
 
 EPSILON_0 = 8.8541878128e-18    # F/um
 COUPLING_SPACINGS = 3           # lateral coupling reach, in minimum spacings
@@ -141,16 +142,10 @@ def read_schematic(path: Path, cell: str) -> Schematic:
 
 def read_layout(path: Path, cell: str) -> tuple:
     """A flattened copy of the cell, read from its GDS."""
-    if not path.is_file():
-        raise ExtractError(f"GDS {path} does not exist")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise ExtractError(f"GDS {path} cannot be read: {_first_line(error)}") from None
-    top = layout.cell(cell)
-    if top is None:
-        raise ExtractError(f"GDS {path} holds no cell {cell}")
+        layout, top = read_gds(path, cell)
+    except GdsError as error:
+        raise ExtractError(f"GDS {error}") from None
     top.flatten(True)
     return layout, top
 

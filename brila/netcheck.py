@@ -14,6 +14,7 @@ from pathlib import Path
 import klayout.db as db
 
 from brila import tech
+from brila.gds import GdsError, read as read_gds
 
 
 class NetCheckError(RuntimeError):
@@ -22,17 +23,10 @@ class NetCheckError(RuntimeError):
 
 def nets(gds: Path, cell: str = None) -> dict:
     """Map each traced net to its set of labels, over Activ to Metal5."""
-    gds = Path(gds)
-    if not gds.is_file():
-        raise NetCheckError(f"{gds} does not exist")
-    layout = db.Layout()
     try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise NetCheckError(f"{gds} cannot be read: {error}") from error
-    top = layout.cell(cell) if cell else (layout.top_cell() if layout.top_cells() else None)
-    if top is None:
-        raise NetCheckError(f"{gds} has no cell {cell or '(top)'}")
+        layout, top = read_gds(gds, cell)
+    except GdsError as error:
+        raise NetCheckError(str(error)) from None
 
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
 

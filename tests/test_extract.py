@@ -69,6 +69,14 @@ def within(value, hand, tolerance):
     return abs(value / hand - 1.0) <= tolerance
 
 
+def assert_held(measured, hand, tolerance):
+    """Within tolerance, and the same comparison refuses a value just past it or off by 2."""
+    assert within(measured, hand, tolerance), (measured, hand)
+    assert not within(measured * (1 + 2 * tolerance), hand, tolerance)
+    assert not within(measured * 2, hand, tolerance)
+    assert not within(measured / 2, hand, tolerance)
+
+
 def one_line_failure(capsys):
     lines = capsys.readouterr().err.strip().splitlines()
     return len(lines) == 1 and lines[0].startswith("extract: ")
@@ -86,12 +94,7 @@ def test_strap_resistance_is_sheet_resistance_times_squares(tmp_path):
 
     sheet = tech.stack().conductors["Metal2"].sheet_resistance
     hand = sheet * extract_layouts.STRAP_LENGTH / extract_layouts.STRAP_WIDTH
-    assert within(measured, hand, RESISTANCE_TOLERANCE), (measured, hand)
-
-    # The same comparison refuses a value just past the tolerance or doubled.
-    assert not within(measured * (1 + 2 * RESISTANCE_TOLERANCE), hand, RESISTANCE_TOLERANCE)
-    assert not within(measured * 2, hand, RESISTANCE_TOLERANCE)
-    assert not within(measured / 2, hand, RESISTANCE_TOLERANCE)
+    assert_held(measured, hand, RESISTANCE_TOLERANCE)
 
 
 def test_plate_capacitance_is_parallel_plate_to_substrate(tmp_path):
@@ -109,11 +112,7 @@ def test_plate_capacitance_is_parallel_plate_to_substrate(tmp_path):
                      if layer.height + layer.thickness <= height + 1e-9)
     area = extract_layouts.PLATE_SIDE ** 2
     hand = EPSILON_0 * area / reciprocal
-    assert within(measured, hand, PLATE_TOLERANCE), (measured, hand)
-
-    assert not within(measured * (1 + 2 * PLATE_TOLERANCE), hand, PLATE_TOLERANCE)
-    assert not within(measured * 2, hand, PLATE_TOLERANCE)
-    assert not within(measured / 2, hand, PLATE_TOLERANCE)
+    assert_held(measured, hand, PLATE_TOLERANCE)
 
 
 def test_lines_couple_within_three_spacings_only(tmp_path):
@@ -130,10 +129,7 @@ def test_lines_couple_within_three_spacings_only(tmp_path):
                         if layer.height <= middle < layer.height + layer.thickness)
     space = extract_layouts.NEAR * tech.rule("Mn_b")
     hand = EPSILON_0 * permittivity * metal2.thickness * extract_layouts.STRAP_LENGTH / space
-    assert within(measured, hand, COUPLING_TOLERANCE), (measured, hand)
-
-    assert not within(measured * (1 + 2 * COUPLING_TOLERANCE), hand, COUPLING_TOLERANCE)
-    assert not within(measured * 2, hand, COUPLING_TOLERANCE)
+    assert_held(measured, hand, COUPLING_TOLERANCE)
 
 
 # --------------------------------------------------------------------------

@@ -145,7 +145,7 @@ def test_unexpanded_pattern_is_expanded(built, tmp_path):
     code, out, _ = run(built[0].parent / "*.gds")
     assert code == 0 and out == figures(0, 0)
     code, out, err = run(tmp_path / "none_*.gds")
-    assert code != 0 and out == "" and "no such file" in err
+    assert code != 0 and out == "" and "does not exist" in err
 
 
 # --------------------------------------------------------------------------
@@ -178,7 +178,7 @@ def test_missing_file_fails_beside_a_good_one(tmp_path, built):
     for order in ((missing, built[0]), (built[0], missing)):
         code, out, err = run(*order)
         assert code != 0 and out == ""
-        assert "no such file" in err
+        assert "does not exist" in err
 
 
 # --------------------------------------------------------------------------

@@ -30,14 +30,12 @@ collector and base cannot each be found as one region.
 
 import math
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as db
 
-from brila import tech
+from brila import gds, tech
 
 GROUP_DISTANCE = 15.0       # TRANS box to TRANS box, um, wider than the trunk channel between rows
-GDS_HEADER = b"\x00\x06\x00\x02"
 
 
 class StructureError(RuntimeError):
@@ -94,38 +92,10 @@ def missing_dummies(path, top: str = None) -> tuple:
 
 def read(path, top: str = None) -> tuple:
     """The layout and its top cell, or StructureError with the reason."""
-    path = Path(path)
-    if not path.exists():
-        raise StructureError("no such file")
-    if not path.is_file():
-        raise StructureError("not a file")
     try:
-        with path.open("rb") as stream:
-            head = stream.read(len(GDS_HEADER))
-    except OSError as error:
-        raise StructureError(f"cannot read ({error.strerror})") from error
-    if head != GDS_HEADER:
-        raise StructureError("not a GDS file (no HEADER record)")
-
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        reason = str(error).split(", in file:")[0].splitlines()[0]
-        raise StructureError(f"unreadable GDS ({reason})") from error
-
-    if top is not None:
-        cell = layout.cell(top)
-        if cell is None:
-            raise StructureError(f"no cell named {top}")
-        return layout, cell
-    tops = layout.top_cells()
-    if not tops:
-        raise StructureError("no top cell")
-    if len(tops) > 1:
-        names = " ".join(sorted(cell.name for cell in tops))
-        raise StructureError(f"{len(tops)} top cells ({names}); name the one to check")
-    return layout, tops[0]
+        return gds.read(path, top)
+    except gds.GdsError as error:
+        raise StructureError(str(error)) from None
 
 
 # --------------------------------------------------------------------------

@@ -37,6 +37,7 @@ The table lists where each part lives.
 | brila/tech.py | layers, rule values and metal stack, read from the kit |
 | brila/pcell.py | SG13_dev PCell instances with string parameters |
 | brila/place.py | ABBA and common-centroid unit patterns with dummies |
+| brila/gds.py | strict reading of one GDS file, shared by the checks and the extractor |
 | brila/route.py | straps, trunks and via arrays sized from the kit's rules |
 | brila/cells/ | one generator a cell: guard_ring, npn_pair, npn_array |
 | brila/extract.py | own R and C extraction on top of the kit's device recognition |
