@@ -11,14 +11,16 @@ GDS       := $(CELLS:%=build/gds/%.gds)
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 EXTRACTED := $(NPN_CELLS:%=build/extracted/%.spice)
 SOURCES   := $(wildcard brila/*.py brila/cells/*.py)
+DESIGN    := $(wildcard brila/design/*.py)
+DEVICES   := brila/design/npn13g2_nx10.csv
 
-.PHONY: all install gds extract check test signoff pending clean
+.PHONY: all install gds extract size characterise study check test signoff pending clean
 
 # --------------------------------------------------------------------------
 # Main job
 # --------------------------------------------------------------------------
 
-all: extract
+all: extract size
 	$(SIGNOFF) sim signoff/primitives.toml pair --corner tt
 
 install: build/installed
@@ -37,6 +39,24 @@ extract: $(EXTRACTED)
 build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice brila/extract.py
 	$(PYTHON) -m brila.extract $* --gds build/gds/$*.gds --schematic build/netlist/$*.spice \
 	    --out $@ --work build/extract/$*
+
+# --------------------------------------------------------------------------
+# Sizing
+# --------------------------------------------------------------------------
+
+size: build/size/tfd_lna.json
+
+build/size/tfd_lna.json: $(DESIGN) $(DEVICES) signoff/tfd_lna.limits.toml build/installed
+	$(PYTHON) -m brila.design.size --out $@
+
+# The device table is committed; this rewrites it from ngspice runs.
+characterise: build/installed
+	$(PYTHON) -m brila.design.characterise --out $(DEVICES)
+
+study: build/installed
+	$(PYTHON) -m brila.design.tfd_example
+	$(PYTHON) -m brila.design.feedback
+	$(PYTHON) -m brila.design.characterise --noise
 
 # --------------------------------------------------------------------------
 # Tests and sign-off
