@@ -297,3 +297,65 @@ def test_example_table_prints_every_row(capsys):
     assert tfd_example.main() == 0
     lines = capsys.readouterr().out.splitlines()
     assert len(lines) == 1 + len(tfd_example.rows())
+
+
+# --------------------------------------------------------------------------
+# Noise of the nodal model
+# --------------------------------------------------------------------------
+
+def ideal_stage(k=0.53, l1=0.45e-9, l2=3.9e-9):
+    g_m, beta = 0.16, 800.0
+    return tfd.Stage(g_m=g_m, c_pi=g_m / (2 * math.pi * 50e9), l1=l1, l2=l2, k=k,
+                     g_pi=g_m / beta, r_b=3.0)
+
+
+def ideal_bias(cascode=0.0):
+    return tfd.Bias(i_c=0.16 * tfd.thermal_voltage(27.0), beta=800.0, cascode=cascode,
+                    source=27.0 + tfd.KELVIN)
+
+
+@pytest.mark.parametrize("k", [0.53, -0.53, 0.9])
+@pytest.mark.parametrize("r_s", [50.0, 400.0])
+def test_nodal_noise_matches_the_sum_of_sources(k, r_s):
+    stage = ideal_stage(k)
+    nodal = tfd.stage_noise_factor(stage, ideal_bias(), 2.44e9, r_s)
+    summed = tfd.noise_factor_from_sources(0.16, 800.0, 2.44e9, 50e9, 3.0, r_s,
+                                           (1 - k * k) * stage.l1)
+    assert agrees(nodal - 1, summed - 1, NODAL)
+
+
+@pytest.mark.parametrize("k", [0.53, 0.9, 0.99])
+def test_cascode_noise_reaches_the_input_through_k_squared_over_n(k):
+    stage = ideal_stage(k, 1.95e-9, 4.7e-9)
+    share = tfd.noise_contributions(stage, ideal_bias(20.0), 2.44e9)["cascode"]
+    n = tfd.turns_ratio(1.95e-9, 4.7e-9, k)
+    assert agrees(share, (k * k / n) ** 2 * 20.0 / 50.0, NODAL)
+    # Eq. 11's 1 / n overstates it by 1 / k^4
+    assert not agrees(share, 20.0 / (n * n * 50.0), 0.5 * (1 - k ** 4))
+
+
+def test_feedback_transfer_of_an_ideal_follower():
+    assert tfd.derive_feedback_noise_transfer()[0] == 0
+    assert tfd.derive_feedback_noise_transfer()[1] != 0
+    assert tfd.derive_feedback_noise_transfer()[2] == 0
+    ideal = tfd.feedback_transfer(2.44e9, 0.45e-9, 3.9e-9, 0.53)
+    assert agrees(abs(ideal), 0.53 * math.sqrt(0.45 / 3.9), NODAL)
+    assert abs(tfd.feedback_transfer(2.44e9, 0.45e-9, 3.9e-9, 0.53, 88.0)) < abs(ideal)
+
+
+def test_base_noise_resistance_needs_a_base_resistance():
+    stage = ideal_stage().with_values(r_b=0.0)
+    bias = tfd.Bias(i_c=4e-3, beta=800.0, r_b_noise=3.0)
+    with pytest.raises(ValueError, match="r_b"):
+        tfd.noise_contributions(stage, bias, 2.44e9)
+
+
+def test_losses_and_follower_add_noise():
+    stage = ideal_stage().with_values(r1=1.4, r2=7.5, follower=88.0, l_g=4e-9, r_g=6.0,
+                                      c_in=15e-12)
+    shares = tfd.noise_contributions(stage, ideal_bias(10.0), 2.44e9)
+    assert set(shares) == {"series", "base_resistance", "base_shot", "collector_shot",
+                           "primary", "secondary", "follower", "cascode"}
+    assert all(value > 0 for value in shares.values())
+    # Lg's loss in series with the source, both at one temperature, counts r_g / R_S
+    assert agrees(shares["series"], 6.0 / 50, NODAL)

@@ -147,12 +147,27 @@ def decibels(power_ratio):
 # Noise, Eq. 11 to 21
 # --------------------------------------------------------------------------
 
+def feedback_transfer(frequency, l1, l2, k, follower=0.0):
+    """Open-circuit voltage at LA per volt at the follower, s M / (R_F + s L2).
+
+    With an ideal follower this is k^2 / n, where Eq. 11 has 1 / n: the first-
+    order model's magnetizing L1 divides the reflected voltage by k^2.
+    """
+    _positive("l1", l1)
+    _positive("l2", l2)
+    _coupling(k)
+    s = 1j * angular(frequency)
+    return s * k * math.sqrt(l1 * l2) / (follower + s * l2)
+
+
 def effective_resistance(r_b1, r_e1, n=math.inf, r_b2=0.0, r_e2=0.0, g_m2=None, r_load=None,
-                         follower=0.0):
+                         follower=0.0, transfer=None):
     """Eq. 16's r_EF. n = inf gives the inductively degenerated stage.
 
     follower adds the follower's own series noise resistance to that of the
     cascode, r_b3 + r_e3 + 1 / (2 g_m3); 0 is the paper's noiseless follower.
+    transfer replaces Eq. 11's 1 / n by the voltage transfer from the
+    follower to LA; None keeps the paper's form.
     """
     for name, value in (("r_b1", r_b1), ("r_e1", r_e1), ("r_b2", r_b2), ("r_e2", r_e2),
                         ("follower", follower)):
@@ -163,7 +178,8 @@ def effective_resistance(r_b1, r_e1, n=math.inf, r_b2=0.0, r_e2=0.0, g_m2=None, 
     _positive("g_m2", g_m2)
     _positive("r_load", r_load)
     cascode = r_b2 + r_e2 + 1 / (2 * g_m2) + 1 / (g_m2 ** 2 * r_load)
-    return r_b1 + r_e1 + (cascode + follower) / (n * n)
+    weight = 1 / (n * n) if transfer is None else abs(transfer) ** 2
+    return r_b1 + r_e1 + (cascode + follower) * weight
 
 
 def _noise_terms(g_m, beta, frequency, f_t, r_ef):
@@ -342,31 +358,49 @@ class Stage:
     c_load:   float = 0.0           # cascode input capacitance, F
     l_g:      float = 0.0           # series input inductor, H
     r_g:      float = 0.0           # its series resistance, ohm
+    c_in:     float = 0.0           # series DC block, F (0 for none)
     c_pad:    float = 0.0           # input pad to ground, F
 
     def load(self, s):
         g_load = self.g_m if self.g_load is None else self.g_load
         return g_load + s * self.c_load
 
+    def series(self, s):
+        block = 1 / (s * self.c_in) if self.c_in > 0 else 0.0
+        return self.r_g + s * self.l_g + block
+
     def with_values(self, **changes):
         return replace(self, **changes)
 
 
-def base_impedance(stage, frequency):
-    """Impedance into Q1's base terminal, from a modified nodal analysis.
+# Nodes of the nodal model
+PAD, BASE, INNER, EMITTER, COLLECTOR, SECONDARY = range(6)
 
-    Nodes are the base terminal, the inner base, the emitter (LA), the
-    collector and the secondary's hot end (LB). The follower is a unity-gain
-    source from the collector behind its output resistance. A zero r_b or
-    follower resistance becomes a voltage source, not a large conductance.
+
+@dataclass
+class _System:
+    matrix:   numpy.ndarray
+    windings: numpy.ndarray         # admittance of the coupled windings
+    series:   complex               # admittance from the pad to the base
+    load:     complex
+
+
+def _system(stage, frequency, pad):
+    """Modified nodal analysis of the stage, from the pad or from the base.
+
+    A zero r_b, follower resistance or input series impedance becomes a
+    voltage source rather than a large conductance, with its current as an
+    extra unknown. The follower is a unity-gain source from the collector
+    that takes no current from it.
     """
     s = 1j * angular(frequency)
-    base, inner, emitter, collector, secondary = range(5)
+    series = stage.series(s)
     # (output, control, whether the control node carries the current)
-    sources = [source for source, resistance in (((inner, base, True), stage.r_b),
-                                                 ((secondary, collector, False), stage.follower))
-               if resistance == 0]
-    size = 5 + len(sources)
+    candidates = [((INNER, BASE, True), stage.r_b), ((SECONDARY, COLLECTOR, False), stage.follower)]
+    if pad:
+        candidates.append(((BASE, PAD, True), abs(series)))
+    sources = [source for source, resistance in candidates if resistance == 0]
+    size = 6 + len(sources)
     matrix = numpy.zeros((size, size), dtype=complex)
 
     def branch(first, second, admittance):
@@ -377,51 +411,145 @@ def base_impedance(stage, frequency):
             matrix[first, second] -= admittance
             matrix[second, first] -= admittance
 
+    if pad:
+        branch(PAD, None, s * stage.c_pad)
+        if series != 0:
+            branch(PAD, BASE, 1 / series)
+    else:
+        matrix[PAD, PAD] = 1.0
     if stage.r_b > 0:
-        branch(base, inner, 1 / stage.r_b)
-    branch(inner, emitter, stage.g_pi + s * stage.c_pi)
-    branch(base, emitter, s * stage.c_be)
-    branch(inner, collector, s * stage.c_mu)
-    branch(collector, None, stage.load(s))
+        branch(BASE, INNER, 1 / stage.r_b)
+    branch(INNER, EMITTER, stage.g_pi + s * stage.c_pi)
+    branch(BASE, EMITTER, s * stage.c_be)
+    branch(INNER, COLLECTOR, s * stage.c_mu)
+    load = stage.load(s)
+    branch(COLLECTOR, None, load)
 
     # Collector current g_m v_pi leaves the collector node for the emitter
-    for row, sign in ((collector, 1), (emitter, -1)):
-        matrix[row, inner] += sign * stage.g_m
-        matrix[row, emitter] -= sign * stage.g_m
+    for row, sign in ((COLLECTOR, 1), (EMITTER, -1)):
+        matrix[row, INNER] += sign * stage.g_m
+        matrix[row, EMITTER] -= sign * stage.g_m
 
     mutual = stage.k * math.sqrt(stage.l1 * stage.l2)
-    windings = numpy.array([[stage.r1 + s * stage.l1, s * mutual],
-                            [s * mutual, stage.r2 + s * stage.l2]])
-    coupled = numpy.linalg.inv(windings)
-    for row, first in enumerate((emitter, secondary)):
-        for column, second in enumerate((emitter, secondary)):
-            matrix[first, second] += coupled[row, column]
+    windings = numpy.linalg.inv(numpy.array([[stage.r1 + s * stage.l1, s * mutual],
+                                             [s * mutual, stage.r2 + s * stage.l2]]))
+    for row, first in enumerate((EMITTER, SECONDARY)):
+        for column, second in enumerate((EMITTER, SECONDARY)):
+            matrix[first, second] += windings[row, column]
 
     # Follower output drives LB through 1 / g_m3
     if stage.follower > 0:
         conductance = 1 / stage.follower
-        matrix[secondary, secondary] += conductance
-        matrix[secondary, collector] -= conductance
+        matrix[SECONDARY, SECONDARY] += conductance
+        matrix[SECONDARY, COLLECTOR] -= conductance
 
-    # A short from r_b = 0, or the ideal follower, which takes no current from
-    # the collector: v(output) = v(control), with the source current unknown
-    for number, (output, control, wire) in enumerate(sources, start=5):
+    for number, (output, control, wire) in enumerate(sources, start=6):
         matrix[output, number] += 1
         if wire:
             matrix[control, number] -= 1
         matrix[number, output] += 1
         matrix[number, control] -= 1
+    return _System(matrix, windings, 1 / series if series != 0 else None, load)
 
-    current = numpy.zeros(size, dtype=complex)
-    current[base] = 1.0
-    return numpy.linalg.solve(matrix, current)[base]
+
+def base_impedance(stage, frequency):
+    """Impedance into Q1's base terminal, from a modified nodal analysis."""
+    system = _system(stage, frequency, pad=False)
+    current = numpy.zeros(len(system.matrix), dtype=complex)
+    current[BASE] = 1.0
+    return numpy.linalg.solve(system.matrix, current)[BASE]
 
 
 def input_impedance(stage, frequency):
-    """Impedance at the input pad: Lg in series, the pad capacitance across."""
+    """Impedance at the input pad, with Lg, its loss, Cin and the pad."""
     s = 1j * angular(frequency)
-    series = base_impedance(stage, frequency) + stage.r_g + s * stage.l_g
+    series = base_impedance(stage, frequency) + stage.series(s)
     return 1 / (1 / series + s * stage.c_pad)
+
+
+# --------------------------------------------------------------------------
+# Noise of the nodal model
+# --------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Bias:
+    """Currents and noise resistances that set the stage's noise sources."""
+    i_c:        float               # Q1 collector current, A
+    beta:       float               # Q1 current gain
+    r_b_noise:  float = None        # thermal resistance of Q1's base, ohm (default r_b)
+    cascode:    float = 0.0         # U_FB^2 / (4 k T) of Eq. 13, ohm
+    follower:   bool = True         # the follower's shot noise on 1 / g_m3
+    celsius:    float = 27.0        # device temperature
+    source:     float = 290.0       # source temperature, K
+
+
+def noise_contributions(stage, bias, frequency, r_s=50.0):
+    """Output noise of each source over that of the source resistance.
+
+    The output is the small-signal current into the cascode. Sources are
+    uncorrelated: R_S, Lg's loss, r_b, base and collector shot noise, the
+    winding losses, the follower's shot noise on its output resistance and
+    the cascode's U_FB in series with its input.
+    """
+    _positive("r_s", r_s)
+    _positive("i_c", bias.i_c)
+    _positive("beta", bias.beta)
+    system = _system(stage, frequency, pad=True)
+    size = len(system.matrix)
+    thermal = 4 * BOLTZMANN * (bias.celsius + KELVIN)
+    r_b_noise = stage.r_b if bias.r_b_noise is None else bias.r_b_noise
+    matrix = system.matrix.copy()
+    matrix[PAD, PAD] += 1 / r_s
+
+    def injection(pairs):
+        vector = numpy.zeros(size, dtype=complex)
+        for node, value in pairs:
+            vector[node] += value
+        return vector
+
+    # (name, injected current vector per unit source, power spectral density)
+    sources = [("source", injection([(PAD, 1 / r_s)]), 4 * BOLTZMANN * bias.source * r_s)]
+    if stage.r_g > 0 and system.series is not None:
+        sources.append(("series", injection([(BASE, system.series), (PAD, -system.series)]),
+                        thermal * stage.r_g))
+    # r_b's noise is a voltage in series with it, so that a thermal resistance
+    # other than the terminal r_b can be given
+    if r_b_noise > 0:
+        if stage.r_b <= 0:
+            raise ValueError("a base noise resistance needs a base resistance r_b above 0")
+        sources.append(("base_resistance",
+                        injection([(BASE, 1 / stage.r_b), (INNER, -1 / stage.r_b)]),
+                        thermal * r_b_noise))
+    shot = 2 * CHARGE * bias.i_c
+    sources.append(("base_shot", injection([(INNER, 1), (EMITTER, -1)]), shot / bias.beta))
+    sources.append(("collector_shot", injection([(EMITTER, 1), (COLLECTOR, -1)]), shot))
+    for number, (name, resistance) in enumerate((("primary", stage.r1), ("secondary", stage.r2))):
+        if resistance > 0:
+            vector = numpy.zeros(2, dtype=complex)
+            vector[number] = 1.0
+            currents = system.windings @ vector
+            sources.append((name, injection([(EMITTER, currents[0]), (SECONDARY, currents[1])]),
+                            thermal * resistance))
+    if bias.follower and stage.follower > 0:
+        sources.append(("follower", injection([(SECONDARY, 1 / stage.follower)]),
+                        thermal * stage.follower / 2))
+    if bias.cascode > 0:
+        sources.append(("cascode", injection([(COLLECTOR, system.load)]),
+                        thermal * bias.cascode))
+
+    powers = {}
+    for name, vector, density in sources:
+        voltages = numpy.linalg.solve(matrix, vector)
+        output = system.load * voltages[COLLECTOR]
+        if name == "cascode":
+            output -= system.load
+        powers[name] = abs(output) ** 2 * density
+    reference = powers["source"]
+    return {name: power / reference for name, power in powers.items() if name != "source"}
+
+
+def stage_noise_factor(stage, bias, frequency, r_s=50.0):
+    return 1 + sum(noise_contributions(stage, bias, frequency, r_s).values())
 
 
 def closed_form_impedance(stage, frequency):
@@ -541,3 +669,22 @@ def derive_optimum_resistance():
     printed = (1 + 2 * alpha + (1 + alpha) ** 2 / beta + alpha ** 2 * ratio ** 2
                + delta * l_g ** 2 - ratio / 2 * l_g) / delta
     return sympy.simplify(squared - printed), (alpha, beta, ratio)
+
+
+def derive_feedback_noise_transfer():
+    """Eq. 11's 1 / n against the coupled windings with an ideal follower.
+
+    A voltage u at LB, with LC grounded, gives LA an open-circuit voltage
+    (M / L2) u behind s (1 - k^2) L1. Returns that transfer minus k^2 / n,
+    and minus 1 / n, simplified.
+    """
+    import sympy
+    s, l1, l2, k, u, current = sympy.symbols("s L1 L2 k u I1", positive=True)
+    mutual = k * sympy.sqrt(l1 * l2)
+    second = (u - s * mutual * current) / (s * l2)
+    emitter = sympy.expand(s * l1 * current + s * mutual * second)
+    transfer = emitter.coeff(u)
+    source = sympy.simplify(emitter.coeff(current))
+    n = k * sympy.sqrt(l2 / l1)
+    return (sympy.simplify(transfer - k ** 2 / n), sympy.simplify(transfer - 1 / n),
+            sympy.simplify(source - s * (1 - k ** 2) * l1))
