@@ -66,13 +66,17 @@ below.
      - blocker
      - Operating point found at schematic level first; IIP3 bench with a
        fixed 5 ps step.
-     - Issues 3 and 4.
+     - Issue 4, the schematic operating point. The first sizing of
+       ``doc/tfd_study.rst`` gives no IIP3 estimate.
    * - R6
      - The assumed coupling of 0.85 to 0.92 cannot be drawn at L2/L1
        near 4.
      - major
      - The sizing calls the transformer model on drawn candidates.
-     - Issue 3, then the transformer rows.
+     - Not covered yet. The first sizing of ``doc/tfd_study.rst`` takes
+       k = 0.53 as an input, because the lumped model of a drawn
+       transformer does not exist yet; the transformer rows stay on
+       ``signoff/pending``.
    * - R7
      - Scaling one resistor removes only a quarter of the bias.
      - major

@@ -4,7 +4,7 @@ Brila is a Python library of layout primitives for RF and bias circuits on IHP S
 
 ## 1. Getting started
 
-Two commands do all the set-up on a fresh machine. The first installs the package, draws every cell, extracts the npn13G2 cells with the project's own extractor and prints the pair's figures at the typical corner. The second runs the tests and the sign-off of the primitives.
+Two commands do all the set-up on a fresh machine. The first installs the package, draws every cell, extracts the npn13G2 cells with the project's own extractor, writes the first sizing of the LNA's input stage and prints the pair's figures at the typical corner. The second runs the tests and the sign-off of the primitives.
 
 ```
 make
@@ -43,9 +43,14 @@ The table lists where each part lives.
 | brila/extract.py | own R and C extraction on top of the kit's device recognition |
 | brila/rules/ | own structure check of guard rings and dummies |
 | brila/netcheck.py | net trace of a cell without devices, standing in for LVS on the lone ring |
+| brila/design/tfd.py | Eq. 1 to 26 of the TFD paper, and a nodal model of the input stage with its noise |
+| brila/design/tfd_example.py | the TFD paper's numbers recomputed |
+| brila/design/feedback.py | capacitive and inductive feedback of the wide-band paper |
+| brila/design/characterise.py, devices.py | npn13G2 device table from ngspice runs, and its reader |
+| brila/design/size.py | first sizing of the input stage |
 | benches/ | ngspice decks that `signoff` runs |
 | signoff/ | configurations, locked limits and the pending list |
-| doc/ | design review table and the primitives' datasheet |
+| doc/ | design review table, the primitives' datasheet and the sizing study |
 | tests/ | pytest, own cases, fixtures and planted faults |
 
 ## 4. Make targets
@@ -54,8 +59,11 @@ The table lists the targets of the Makefile.
 
 | Target | Action |
 |---|---|
-| `make` | install, draw, extract, and print the pair bench at the typical corner |
+| `make` | install, draw, extract, size, and print the pair bench at the typical corner |
 | `make gds` | build/gds/CELL.gds and build/netlist/CELL.spice for every cell of brila/build.py |
 | `make extract` | build/extracted/CELL.spice for every npn13G2 cell |
+| `make size` | build/size/tfd_lna.json, the first sizing of the input stage |
+| `make study` | print the recomputed numbers of both papers and the bare device's noise |
+| `make characterise` | rewrite the committed device table brila/design/npn13g2_nx10.csv |
 | `make check` | pytest, then `signoff run signoff/primitives.toml` |
 | `make pending` | print the open items |
