@@ -187,15 +187,16 @@ def servo(i_c: float, temp: float) -> str:
     ])
 
 
+def biased_device(corner: devices.Corner, title: str, i_c: float, body: str) -> list:
+    return [header(corner, title), servo(i_c, corner.temp), "* Device", body, ""]
+
+
 def bias_deck(corner: devices.Corner, i_c: float) -> str:
     model = f"@{MODEL}"
     device = f"@{INSTANCE}"
     return "\n".join([
-        header(corner, f"npn13G2 Nx={UNITS} at {i_c:.6g} A, corner {corner.name}"),
-        servo(i_c, corner.temp),
-        "* Device",
-        DEVICE,
-        "",
+        *biased_device(corner, f"npn13G2 Nx={UNITS} at {i_c:.6g} A, corner {corner.name}",
+                       i_c, DEVICE),
         "* Two-port, base and collector through the DC blocks",
         "Vbase   pb     0      DC 0 AC 1",
         f"Cbase   pb     b      {BLOCK:g}",
@@ -444,11 +445,8 @@ def noise_deck(corner: devices.Corner, i_c: float, frequency: float, resistances
     values = " ".join(f"{value:.6g}" for value in resistances)
     r_reactive, l_reactive = reactance
     return "\n".join([
-        header(corner, f"noise at {frequency:g} Hz, {i_c:.6g} A, corner {corner.name}"),
-        servo(i_c, corner.temp),
-        "* Device",
-        body,
-        "",
+        *biased_device(corner, f"noise at {frequency:g} Hz, {i_c:.6g} A, corner {corner.name}",
+                       i_c, body),
         "* Source, collector current through a 0 V sense into a CCVS",
         "Vsrc    src    0      DC 0 AC 1",
         f"Rsrc    src    x      {resistances[0]:.6g} noisy=0",
