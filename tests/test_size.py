@@ -94,6 +94,7 @@ def test_sized_values_follow_their_equations(sized):
     assert elements["i_c1_a"] == pytest.approx(4.5e-3)
     factor = elements["k"] * math.sqrt(elements["l1_h"] / elements["l2_h"])
     assert factor == pytest.approx(size.FACTOR)
+    assert sized["figures"]["feedback_factor"] == pytest.approx(size.FACTOR)
     figures = sized["figures"]
     # Eq. 5 with the sized f_T,eff gives close to 50 ohm; r_b and C_mu take the rest
     leakage = (1 - elements["k"] ** 2) * elements["l1_h"]
@@ -108,6 +109,30 @@ def test_sizing_covers_the_five_corners(sized):
     for entry in sized["corners"].values():
         assert entry["s11_max_db"] < 0
         assert 0 < entry["nf_max_db"] < 10
+
+
+def test_nearest_size_in_both_orders():
+    four = {"units": 4, "i_c_opt_a": 4.4e-3}
+    five = {"units": 5, "i_c_opt_a": 5.4e-3}
+    assert size.nearest([four, five], 4.5e-3) is four
+    assert size.nearest([five, four], 4.5e-3) is four
+    assert size.nearest([four, five], 5.2e-3) is five
+    assert size.nearest([five, four], 5.2e-3) is five
+    # Equal ratios either side pick the smaller device
+    low = {"units": 3, "i_c_opt_a": 2e-3}
+    high = {"units": 6, "i_c_opt_a": 8e-3}
+    assert size.nearest([high, low], 4e-3) is low
+
+
+def test_no_candidate_fails():
+    with pytest.raises(size.SizingError, match="no Q1 size"):
+        size.nearest([], 4.5e-3)
+
+
+@pytest.mark.parametrize("edge", [0, 1])
+def test_band_worst_finds_either_edge(edge):
+    peak = size.BAND[edge]
+    assert size.band_worst(lambda frequency: -abs(frequency - peak) / 1e9) == 0.0
 
 
 def test_missing_table_fails(tmp_path, capsys):

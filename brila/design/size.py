@@ -140,11 +140,20 @@ def choose_units(table, corner, current, turns, celsius, transfer):
         except SizingError:
             continue
         candidates.append({"units": units, "i_c_opt_a": optimum, "g_m_opt_s": g_m})
+    return nearest(candidates, current), candidates
+
+
+def nearest(candidates, current):
+    """The candidate whose optimum current lies nearest, in ratio; the smaller on a tie."""
     if not candidates:
         raise SizingError("Eq. 22 settles inside the table for no Q1 size")
-    best = min(candidates, key=lambda entry: (abs(math.log(entry["i_c_opt_a"] / current)),
+    return min(candidates, key=lambda entry: (abs(math.log(entry["i_c_opt_a"] / current)),
                                               entry["units"]))
-    return best, candidates
+
+
+def band_worst(function):
+    """Greatest value of function over nine points of the band."""
+    return max(function(frequency) for frequency in numpy.linspace(*BAND, 9))
 
 
 # --------------------------------------------------------------------------
@@ -281,6 +290,7 @@ def size(table):
             "f_t1_hz": figures["ft_hz"],
             "f_t_effective_hz": f_t_effective,
             "turns_ratio": turns,
+            "feedback_factor": tfd.feedback_factor(l1, l2, COUPLING),
             "feedback_transfer": abs(transfer),
             "follower_resistance_ohm": follower_resistance(celsius),
             "r_ef_paper_ohm": r_ef_paper,
@@ -304,14 +314,13 @@ def corner_view(table, current, units, l1, l2, c_be, l_g):
     for corner in devices.corners():
         design = stage(table, corner.name, current, units, l1, l2, c_be, l_g, corner.temp)
         noise = bias(table, corner.name, current, units, corner.temp)
-        frequencies = numpy.linspace(*BAND, 9)
         impedance = tfd.input_impedance(design, FREQUENCY)
         view[corner.name] = {
             "z_in_ohm": [impedance.real, impedance.imag],
-            "s11_max_db": max(tfd.reflection_db(tfd.input_impedance(design, frequency), SOURCE)
-                              for frequency in frequencies),
-            "nf_max_db": max(tfd.noise_figure_db(tfd.stage_noise_factor(design, noise, frequency))
-                             for frequency in frequencies),
+            "s11_max_db": band_worst(lambda frequency: tfd.reflection_db(
+                tfd.input_impedance(design, frequency), SOURCE)),
+            "nf_max_db": band_worst(lambda frequency: tfd.noise_figure_db(
+                tfd.stage_noise_factor(design, noise, frequency))),
         }
     return view
 
