@@ -599,8 +599,10 @@ Eq. 15 with the weighted r_EF of 3.9 ohm gives 1.29 dB, and with the paper's
 r_EF of 25.8 ohm 2.69 dB.
 
 Eq. 22 is solved for Q1 alone. Once Cbe holds f_T,eff where Eq. 5 puts it,
-the total input capacitance grows with g_m, the term (omega / omega_T)^2
-stays fixed and Eq. 22 has no root, so the equation cannot take Cbe in.
+the input capacitance grows in step with g_m, and Eq. 22 reduces to
+1 = sqrt(beta_F) (omega / omega_T,eff) (1 + 1 / (r_EF g_m)). Here
+sqrt(beta_F) omega / omega_T,eff is 3.4, so it has no root and cannot take
+Cbe in.
 
 The sizing departs from the plan's starting values. Eq. 22 asks a higher
 current density than the plan's 6 units at 0.75 mA, so Q1 has 4 units, and
