@@ -130,7 +130,7 @@ Each check is a test in tests/test_tfd.py.
 With a real follower the voltage reaching LA is s M / (1/g_m3 + s L2) per
 volt at the follower, ``feedback_transfer``. At the sizing point of section 6
 its magnitude is 0.101, against 1/n = 0.641 of Eq. 11, so the paper's r_EF
-of 25.8 ohm falls to 3.9 ohm once the transfer replaces 1/n.
+of 26.0 ohm falls to 3.9 ohm once the transfer replaces 1/n.
 
 3. TFD paper recomputed
 =======================
@@ -551,13 +551,13 @@ exist, and Cin is 15 pF.
      - 3.90 nH
      - L1 (k / 0.18)^2
    * - Cbe
-     - 0.926 pF
+     - 0.928 pF
      - Re[Zin] = 50 ohm on the nodal model; Eq. 5 alone, less C_pi and
        C_mu, gives 0.730 pF
    * - Lg
-     - 4.39 nH
+     - 4.38 nH
      - Im[Zin] = 0 on the nodal model; Eq. 4 with an ideal follower gives
-       3.62 nH, because the follower's 88 ohm weakens the feedback
+       3.62 nH, because the follower's 89 ohm weakens the feedback
 
 With I_C1 held at 4.5 mA and the same elements, the stage gives the figures
 below at each corner. S11 is the greatest over 2.40 to 2.48 GHz and NF the
@@ -576,27 +576,27 @@ greatest over the band from the nodal noise model, with the source at 290 K.
      - -33.1
      - 1.28
    * - slow_cold
-     - 54.7 - j1.5
-     - -24.8
+     - 54.6 - j1.5
+     - -24.9
      - 1.04
    * - slow_hot
-     - 43.0 + j5.3
+     - 43.1 + j5.3
      - -19.2
      - 1.70
    * - fast_cold
-     - 62.0 - j8.0
-     - -17.0
+     - 61.9 - j7.9
+     - -17.1
      - 0.89
    * - fast_hot
-     - 46.6 + j0.4
-     - -27.1
+     - 46.7 + j0.4
+     - -27.2
      - 1.44
 
 At tt the effective f_T is 20.4 GHz, Eq. 10's power gain 12.4 dB and the noise
 figure 1.25 dB at 2.44 GHz. Lg's loss makes the largest share of the added
-noise (0.139), ahead of Q1's collector shot noise (0.093) and r_b (0.047).
+noise (0.139), ahead of Q1's collector shot noise (0.094) and r_b (0.048).
 Eq. 15 with the weighted r_EF of 3.9 ohm gives 1.29 dB, and with the paper's
-r_EF of 25.8 ohm 2.69 dB.
+r_EF of 26.0 ohm 2.70 dB.
 
 Eq. 22 is solved for Q1 alone. Once Cbe holds f_T,eff where Eq. 5 puts it,
 the input capacitance grows in step with g_m, and Eq. 22 reduces to
@@ -620,4 +620,4 @@ case R6, a table of drawn candidates, therefore stays open with the
 transformer. No schematic was simulated, and no figure here is measured on a
 circuit beyond the bare device. The device table holds one V_CE, and Q3 at
 0.3 mA in four units lies below its lowest current, so the follower's 1/g_m3
-is taken as n_F V_T / I_C3.
+takes g_m / I_C of the table's lowest current, 0.1 mA a unit.

@@ -26,11 +26,10 @@ FOLLOWER      = 0.3e-3          # A, I_C3
 BIAS          = 0.3e-3          # A, reference and replicas
 CASCODE_UNITS = 2               # Q2, units of Nx 10
 LOAD          = 146.0           # ohm, R_L
-EMISSION      = 1.018           # nf of the kit's npn13G2 model
 
 # The coupling is what a stacked TopMetal2 over TopMetal1 pair reaches at
 # L2/L1 near 4. The feedback factor k sqrt(L1/L2) is kept weak because strong
-# feedback costs IIP3 (second probe of the operating point).
+# feedback costs IIP3.
 COUPLING      = 0.53
 FACTOR        = 0.18
 PRIMARY       = 0.45e-9         # H, low end of the drawn primary
@@ -64,8 +63,13 @@ def unit(table, corner, current, units):
     return devices.at(table, corner, share)
 
 
-def follower_resistance(celsius):
-    return EMISSION * tfd.thermal_voltage(celsius) / FOLLOWER
+def follower_resistance(table, corner):
+    """1 / g_m3, with g_m / I_C of the table's lowest current.
+
+    Q3's units run below the table's range, where g_m / I_C no longer moves.
+    """
+    columns = table.corners[corner]
+    return columns["ic_a"][0] / (columns["gm_model_s"][0] * FOLLOWER)
 
 
 def cascode_figures(table, corner, current):
@@ -83,7 +87,7 @@ def cascode_noise(table, corner, current):
             + 1 / (cascode["g_m"] ** 2 * LOAD))
 
 
-def effective_resistance(table, corner, current, units, turns, celsius, transfer=None):
+def effective_resistance(table, corner, current, units, turns, transfer=None):
     """Eq. 16's r_EF with the follower's noise beside the cascode's.
 
     Noise takes the model's own r_bx + r_bi + r_e, not the terminal fit,
@@ -93,14 +97,14 @@ def effective_resistance(table, corner, current, units, turns, celsius, transfer
     cascode = cascode_figures(table, corner, current)
     return tfd.effective_resistance(
         figures["rbe_model_ohm"] / units, 0.0, turns, cascode["r_be"], 0.0, cascode["g_m"], LOAD,
-        follower=follower_resistance(celsius) / 2, transfer=transfer)
+        follower=follower_resistance(table, corner) / 2, transfer=transfer)
 
 
 # --------------------------------------------------------------------------
 # Q1 size from Eq. 22
 # --------------------------------------------------------------------------
 
-def optimum_current(table, corner, units, turns, celsius, transfer):
+def optimum_current(table, corner, units, turns, transfer):
     """I_C where g_m of `units` units meets Eq. 22, and g_m,opt."""
     grid = table.corners[corner]["ic_a"]
     per_unit = numpy.exp(numpy.linspace(math.log(grid[0]), math.log(grid[-1]), 400))
@@ -121,8 +125,7 @@ def optimum_current(table, corner, units, turns, celsius, transfer):
         return unit(table, corner, current_of(g_m), units)["beta"]
 
     def r_ef(g_m):
-        return effective_resistance(table, corner, current_of(g_m), units, turns, celsius,
-                                    transfer)
+        return effective_resistance(table, corner, current_of(g_m), units, turns, transfer)
 
     guess = transconductances[len(currents) // 2]
     try:
@@ -132,11 +135,11 @@ def optimum_current(table, corner, units, turns, celsius, transfer):
     return current_of(g_m), g_m
 
 
-def choose_units(table, corner, current, turns, celsius, transfer):
+def choose_units(table, corner, current, turns, transfer):
     candidates = []
     for units in UNITS_TRIED:
         try:
-            optimum, g_m = optimum_current(table, corner, units, turns, celsius, transfer)
+            optimum, g_m = optimum_current(table, corner, units, turns, transfer)
         except SizingError:
             continue
         candidates.append({"units": units, "i_c_opt_a": optimum, "g_m_opt_s": g_m})
@@ -160,7 +163,7 @@ def band_worst(function):
 # Stage at a corner
 # --------------------------------------------------------------------------
 
-def stage(table, corner, current, units, l1, l2, c_be, l_g, celsius):
+def stage(table, corner, current, units, l1, l2, c_be, l_g):
     figures = unit(table, corner, current, units)
     cascode = cascode_figures(table, corner, current)
     omega = tfd.angular(FREQUENCY)
@@ -169,7 +172,7 @@ def stage(table, corner, current, units, l1, l2, c_be, l_g, celsius):
         g_pi=figures["gpi_s"] * units, c_mu=figures["cmu_f"] * units,
         r_b=figures["rbe_ohm"] / units, c_be=c_be,
         r1=omega * l1 / Q_PRIMARY, r2=omega * l2 / Q_SECONDARY,
-        follower=follower_resistance(celsius),
+        follower=follower_resistance(table, corner),
         g_load=cascode["g_m"] + cascode["g_pi"], c_load=cascode["c_pi"],
         l_g=l_g, r_g=omega * l_g / Q_SERIES, c_in=COUPLING_CAP)
 
@@ -181,11 +184,11 @@ def bias(table, corner, current, units, celsius):
                     cascode=cascode_noise(table, corner, current), celsius=celsius)
 
 
-def match(table, current, units, l1, l2, c_be_start, l_g_start, celsius):
+def match(table, current, units, l1, l2, c_be_start, l_g_start):
     """C_be and Lg that give 50 ohm at the centre frequency."""
     def residual(values):
         c_be, l_g = values[0] * 1e-12, values[1] * 1e-9
-        design = stage(table, CORNER, current, units, l1, l2, c_be, l_g, celsius)
+        design = stage(table, CORNER, current, units, l1, l2, c_be, l_g)
         impedance = tfd.input_impedance(design, FREQUENCY)
         return [impedance.real - SOURCE, impedance.imag]
 
@@ -216,8 +219,9 @@ def size(table):
     l1 = PRIMARY
     l2 = tfd.secondary_for_factor(l1, COUPLING, FACTOR)
     turns = tfd.turns_ratio(l1, l2, COUPLING)
-    transfer = tfd.feedback_transfer(FREQUENCY, l1, l2, COUPLING, follower_resistance(celsius))
-    best, candidates = choose_units(table, CORNER, current, turns, celsius, transfer)
+    transfer = tfd.feedback_transfer(FREQUENCY, l1, l2, COUPLING,
+                                     follower_resistance(table, CORNER))
+    best, candidates = choose_units(table, CORNER, current, turns, transfer)
     units = best["units"]
 
     figures = unit(table, CORNER, current, units)
@@ -236,15 +240,15 @@ def size(table):
         raise SizingError(f"Eq. 4 and 5 give C_be {c_be_closed:.3g} F and Lg {l_g_closed:.3g} H")
 
     # Then the nodal model, with C_mu, r_b, the follower, the cascode and the losses
-    c_be, l_g = match(table, current, units, l1, l2, c_be_closed, l_g_closed, celsius)
-    design = stage(table, CORNER, current, units, l1, l2, c_be, l_g, celsius)
+    c_be, l_g = match(table, current, units, l1, l2, c_be_closed, l_g_closed)
+    design = stage(table, CORNER, current, units, l1, l2, c_be, l_g)
     noise = bias(table, CORNER, current, units, celsius)
     contributions = tfd.noise_contributions(design, noise, FREQUENCY, SOURCE)
 
     f_t_effective = g_m / (2 * math.pi * (c_pi + c_be + c_mu))
     l_e = (1 - COUPLING ** 2) * l1
-    r_ef_paper = effective_resistance(table, CORNER, current, units, turns, celsius)
-    r_ef = effective_resistance(table, CORNER, current, units, turns, celsius, transfer)
+    r_ef_paper = effective_resistance(table, CORNER, current, units, turns)
+    r_ef = effective_resistance(table, CORNER, current, units, turns, transfer)
     g_m_noise = figures["gm_model_s"] * units
 
     # Cbe sits across the base-emitter junction, so Eq. 15 takes f_T,eff
@@ -292,7 +296,7 @@ def size(table):
             "turns_ratio": turns,
             "feedback_factor": tfd.feedback_factor(l1, l2, COUPLING),
             "feedback_transfer": abs(transfer),
-            "follower_resistance_ohm": follower_resistance(celsius),
+            "follower_resistance_ohm": follower_resistance(table, CORNER),
             "r_ef_paper_ohm": r_ef_paper,
             "r_ef_ohm": r_ef,
             "power_gain_db": tfd.decibels(tfd.matched_power_gain(FREQUENCY, f_t_effective)),
@@ -312,7 +316,7 @@ def corner_view(table, current, units, l1, l2, c_be, l_g):
     """The same elements at every corner, I_C1 held."""
     view = {}
     for corner in devices.corners():
-        design = stage(table, corner.name, current, units, l1, l2, c_be, l_g, corner.temp)
+        design = stage(table, corner.name, current, units, l1, l2, c_be, l_g)
         noise = bias(table, corner.name, current, units, corner.temp)
         impedance = tfd.input_impedance(design, FREQUENCY)
         view[corner.name] = {
