@@ -17,6 +17,7 @@ from scipy.optimize import brentq
 
 from brila import tech
 from brila.design import devices
+from brila.design.tfd import BOLTZMANN, KELVIN
 
 UNITS    = 10                   # Nx of one npn13G2
 V_CE     = 0.55                 # V, Q1's V_CE in the LNA's DC budget
@@ -45,9 +46,6 @@ HBT_LIBRARY = "libs.tech/ngspice/models/cornerHBT.lib"
 DEVICE      = f"X1 c b 0 0 npn13G2 Nx={UNITS}\n.nodeset v(x1.t)=0"
 INSTANCE    = "q.x1.qnpn13g2"
 MODEL       = "x1:npn13g2_nx_vbic"
-
-BOLTZMANN = 1.380649e-23        # J/K
-KELVIN    = 273.15
 
 # Noise cross-check, R_S from 10 ohm to 10 kohm
 NOISE_CORNER        = "tt"
