@@ -8,6 +8,7 @@ import numpy
 import pytest
 
 from brila.design import characterise, devices
+from tolerance import assert_held, within
 
 GRID = Path(__file__).parent / "cases" / "devices_grid.csv"
 
@@ -27,17 +28,6 @@ CHARGE    = 1.602176634e-19     # C
 # --------------------------------------------------------------------------
 # Helpers
 # --------------------------------------------------------------------------
-
-def within(value, reference, tolerance):
-    return abs(value / reference - 1.0) <= tolerance
-
-
-def assert_held(value, reference, tolerance):
-    """Within tolerance, and the same comparison refuses a value just past it either way."""
-    assert within(value, reference, tolerance), (value, reference)
-    assert not within(value * (1 + 2 * tolerance), reference, tolerance)
-    assert not within(value * (1 - 2 * tolerance), reference, tolerance)
-
 
 def corner(name):
     return {entry.name: entry for entry in devices.corners()}[name]

@@ -9,6 +9,7 @@ import pytest
 from brila import extract, tech
 from brila.cells import npn_pair
 from cases import extract_layouts
+from tolerance import assert_held, within
 
 # The pin ports at the ends take about one square off the strap, 1 % of it.
 RESISTANCE_TOLERANCE = 0.05
@@ -63,18 +64,6 @@ def resistance_between(resistors, first, second):
     current[kept.index(index[first])] = 1.0
     voltages = numpy.linalg.solve(conductance[numpy.ix_(kept, kept)], current)
     return voltages[kept.index(index[first])]
-
-
-def within(value, hand, tolerance):
-    return abs(value / hand - 1.0) <= tolerance
-
-
-def assert_held(measured, hand, tolerance):
-    """Within tolerance, and the same comparison refuses a value just past it or off by 2."""
-    assert within(measured, hand, tolerance), (measured, hand)
-    assert not within(measured * (1 + 2 * tolerance), hand, tolerance)
-    assert not within(measured * 2, hand, tolerance)
-    assert not within(measured / 2, hand, tolerance)
 
 
 def one_line_failure(capsys):

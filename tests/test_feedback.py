@@ -11,6 +11,7 @@ import pytest
 from scipy.optimize import brentq
 
 from brila.design import feedback
+from tolerance import within
 
 # 5.375, 268.75 and 7.75 follow exactly from the model values, so only
 # floating-point error is left.
@@ -46,10 +47,6 @@ L_FB         = 200e-12                  # H, Fig. 7 and 8
 # --------------------------------------------------------------------------
 # Helpers
 # --------------------------------------------------------------------------
-
-def within(value, stated, tolerance):
-    return abs(value / stated - 1.0) <= tolerance
-
 
 def assert_reproduced(value, stated, tolerance):
     """Within tolerance, and the comparison refuses a value just past it, off by 2 or negated."""

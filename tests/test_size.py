@@ -7,6 +7,7 @@ import math
 import pytest
 
 from brila.design import characterise, devices, size, tfd
+from tolerance import within
 
 # ngspice's VBIC carries noise that Eq. 20 leaves out (r_c, the substrate
 # network, the terminal capacitances), so its F_min sits about 10 % higher in
@@ -17,15 +18,11 @@ OPTIMUM = 0.15              # R_S,opt, the same reasoning
 MATCH = 1e-6                # ohm, what the sizing's root finder leaves
 
 
-def agrees(value, reference, tolerance):
-    return abs(value / reference - 1) <= tolerance
-
-
 @pytest.mark.parametrize("tolerance", [NOISE_EXCESS, OPTIMUM])
 def test_band_edges(tolerance):
-    assert agrees(1 + 0.99 * tolerance, 1.0, tolerance)
-    assert not agrees(1 + 1.01 * tolerance, 1.0, tolerance)
-    assert not agrees(1 - 1.01 * tolerance, 1.0, tolerance)
+    assert within(1 + 0.99 * tolerance, 1.0, tolerance)
+    assert not within(1 + 1.01 * tolerance, 1.0, tolerance)
+    assert not within(1 - 1.01 * tolerance, 1.0, tolerance)
 
 
 # --------------------------------------------------------------------------
@@ -46,23 +43,23 @@ def device():
 
 def test_optimum_noise_factor_against_ngspice(sweep, device):
     for equation in (tfd.optimum_noise_factor, tfd.optimum_noise_factor_simple):
-        assert agrees(equation(*device) - 1, sweep.f_min - 1, NOISE_EXCESS)
+        assert within(equation(*device) - 1, sweep.f_min - 1, NOISE_EXCESS)
     # Twice or half the excess noise is refused
     excess = tfd.optimum_noise_factor(*device) - 1
-    assert not agrees(2 * excess, sweep.f_min - 1, NOISE_EXCESS)
-    assert not agrees(excess / 2, sweep.f_min - 1, NOISE_EXCESS)
+    assert not within(2 * excess, sweep.f_min - 1, NOISE_EXCESS)
+    assert not within(excess / 2, sweep.f_min - 1, NOISE_EXCESS)
 
 
 def test_optimum_source_resistance_against_ngspice(sweep, device):
     for equation in (tfd.optimum_source_resistance, tfd.optimum_source_resistance_simple):
-        assert agrees(equation(*device), sweep.r_s_opt, OPTIMUM)
-    assert not agrees(tfd.optimum_source_resistance(*device) / 2, sweep.r_s_opt, OPTIMUM)
+        assert within(equation(*device), sweep.r_s_opt, OPTIMUM)
+    assert not within(tfd.optimum_source_resistance(*device) / 2, sweep.r_s_opt, OPTIMUM)
 
 
 def test_noise_factor_against_ngspice_away_from_the_optimum(sweep, device):
     for resistance, factor in zip(sweep.resistances, sweep.factors):
         if 100 <= resistance <= 3200:
-            assert agrees(tfd.noise_factor(*device, resistance) - 1, factor - 1, NOISE_EXCESS)
+            assert within(tfd.noise_factor(*device, resistance) - 1, factor - 1, NOISE_EXCESS)
 
 
 # --------------------------------------------------------------------------
@@ -98,7 +95,7 @@ def test_sized_values_follow_their_equations(sized):
     figures = sized["figures"]
     # Eq. 5 with the sized f_T,eff gives close to 50 ohm; r_b and C_mu take the rest
     leakage = (1 - elements["k"] ** 2) * elements["l1_h"]
-    assert agrees(2 * math.pi * figures["f_t_effective_hz"] * leakage, 50.0, 0.2)
+    assert within(2 * math.pi * figures["f_t_effective_hz"] * leakage, 50.0, 0.2)
     # The nodal noise figure and Eq. 15 with the weighted r_EF agree
     assert abs(figures["nf_db"] - figures["nf_eq15_db"]) < 0.2
     assert figures["nf_eq15_paper_db"] > figures["nf_eq15_db"] + 0.5

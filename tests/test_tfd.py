@@ -6,6 +6,7 @@ import math
 import pytest
 
 from brila.design import tfd, tfd_example
+from tolerance import within
 
 # Hand values here are typed to four figures or more, so 0.5 % separates a
 # rounding slip from a real change and is far inside a factor of 2.
@@ -23,11 +24,7 @@ FREQUENCY = 2.4e9
 OMEGA = 2 * math.pi * FREQUENCY
 
 
-def agrees(value, reference, tolerance):
-    return abs(value / reference - 1) <= tolerance
-
-
-def agrees_db(value, reference, tolerance):
+def within_db(value, reference, tolerance):
     return abs(value - reference) <= tolerance
 
 
@@ -37,16 +34,16 @@ def agrees_db(value, reference, tolerance):
 
 @pytest.mark.parametrize("tolerance", [HAND, STATED, NODAL])
 def test_relative_band_edges(tolerance):
-    assert agrees(1 + 0.99 * tolerance, 1.0, tolerance)
-    assert agrees(1 - 0.99 * tolerance, 1.0, tolerance)
-    assert not agrees(1 + 1.01 * tolerance, 1.0, tolerance)
-    assert not agrees(1 - 1.01 * tolerance, 1.0, tolerance)
+    assert within(1 + 0.99 * tolerance, 1.0, tolerance)
+    assert within(1 - 0.99 * tolerance, 1.0, tolerance)
+    assert not within(1 + 1.01 * tolerance, 1.0, tolerance)
+    assert not within(1 - 1.01 * tolerance, 1.0, tolerance)
 
 
 def test_decibel_band_edges():
-    assert agrees_db(1.12 + 0.049, 1.12, STATED_DB)
-    assert not agrees_db(1.12 + 0.051, 1.12, STATED_DB)
-    assert not agrees_db(1.12 - 0.051, 1.12, STATED_DB)
+    assert within_db(1.12 + 0.049, 1.12, STATED_DB)
+    assert not within_db(1.12 + 0.051, 1.12, STATED_DB)
+    assert not within_db(1.12 - 0.051, 1.12, STATED_DB)
 
 
 # --------------------------------------------------------------------------
@@ -88,9 +85,9 @@ def test_eq18_is_not_the_optimum_of_eq15():
 
 def test_primary_at_100_ghz():
     hand = 50 / (2 * math.pi * 100e9 * (1 - 0.81))
-    assert agrees(tfd.primary_for_match(50, 100e9, 0.9), hand, HAND)
-    assert agrees(hand, 0.4188e-9, HAND)
-    assert not agrees(hand, 0.39e-9, STATED)
+    assert within(tfd.primary_for_match(50, 100e9, 0.9), hand, HAND)
+    assert within(hand, 0.4188e-9, HAND)
+    assert not within(hand, 0.39e-9, STATED)
 
 
 def test_feedback_sense_sets_the_sign_of_the_reactance():
@@ -100,12 +97,12 @@ def test_feedback_sense_sets_the_sign_of_the_reactance():
     assert positive.imag > negative.imag
     # Positive feedback adds (omega_T / omega) (k^2 / n) / g_m of inductive reactance
     term = 28.5e9 / FREQUENCY * 0.81 / (0.9 * math.sqrt(4.7 / 1.95)) / 0.3
-    assert agrees(positive.imag - negative.imag, 2 * term, HAND)
+    assert within(positive.imag - negative.imag, 2 * term, HAND)
 
 
 def test_matched_gain_and_transconductance():
-    assert agrees(tfd.matched_power_gain(FREQUENCY, 28.5e9), (28.5 / 2.4) ** 2 / 4, HAND)
-    assert agrees(tfd.matched_transconductance(50, FREQUENCY, 28.5e9), 28.5 / 2.4 / 100, HAND)
+    assert within(tfd.matched_power_gain(FREQUENCY, 28.5e9), (28.5 / 2.4) ** 2 / 4, HAND)
+    assert within(tfd.matched_transconductance(50, FREQUENCY, 28.5e9), 28.5 / 2.4 / 100, HAND)
 
 
 def test_eq8_reduces_to_eq10_at_the_match():
@@ -118,9 +115,9 @@ def test_eq8_reduces_to_eq10_at_the_match():
     z_in = 1 / (y_pi * feedback)
     assert abs(z_in - 50) < 1e-9
     gain = tfd.power_gain(g_m, y_pi, 1 / 50, 1 / 50, feedback)
-    assert agrees(gain, tfd.matched_power_gain(FREQUENCY, f_t), HAND)
+    assert within(gain, tfd.matched_power_gain(FREQUENCY, f_t), HAND)
     transconductance = tfd.effective_transconductance(g_m, y_pi, 1 / 50, feedback)
-    assert agrees(abs(transconductance), tfd.matched_transconductance(50, FREQUENCY, f_t), HAND)
+    assert within(abs(transconductance), tfd.matched_transconductance(50, FREQUENCY, f_t), HAND)
 
 
 # --------------------------------------------------------------------------
@@ -168,7 +165,7 @@ def test_eq15_against_the_sum_of_sources():
     summed = tfd.noise_factor_from_sources(*arguments[:4], 7.12, 50.0)
     printed = tfd.noise_factor(*arguments, 50.0)
     # Eq. 15 drops about 1 / beta_F; g_m R_S / (2 beta_F^2) makes most of the rest
-    assert agrees(summed - printed, 1 / 105, 0.1)
+    assert within(summed - printed, 1 / 105, 0.1)
 
 
 def test_optimum_is_the_minimum_of_eq15():
@@ -182,7 +179,7 @@ def test_optimum_is_the_minimum_of_eq15():
 def test_eq21_by_hand():
     delta = 1 / 105 + (2.4 / 28.5) ** 2
     hand = 1 + math.sqrt((1 + 2 * 7.12 * 0.3) * delta)
-    assert agrees(tfd.optimum_noise_factor_simple(0.3, 105.0, FREQUENCY, 28.5e9, 7.12), hand, HAND)
+    assert within(tfd.optimum_noise_factor_simple(0.3, 105.0, FREQUENCY, 28.5e9, 7.12), hand, HAND)
 
 
 def test_feedback_resistance_adds_through_one_over_n_squared():
@@ -190,7 +187,7 @@ def test_feedback_resistance_adds_through_one_over_n_squared():
     transformer = tfd.effective_resistance(3.0, 1.0, 1.4, 2.0, 1.0, 0.3, 50.0)
     hand = 4.0 + (3.0 + 1 / 0.6 + 1 / (0.09 * 50)) / 1.96
     assert inductive == 4.0
-    assert agrees(transformer, hand, HAND)
+    assert within(transformer, hand, HAND)
 
 
 # --------------------------------------------------------------------------
@@ -202,7 +199,7 @@ def test_eq22_fixed_point_by_hand():
     # g = a (1 + 1 / (r g)) is g^2 - a g - a / r = 0
     hand = (start + math.sqrt(start ** 2 + 4 * start / 7.12)) / 2
     g_m, steps = tfd.optimum_transconductance(FREQUENCY, 1.56e-12, 105.0, 7.12)
-    assert agrees(g_m, hand, HAND)
+    assert within(g_m, hand, HAND)
     assert steps < tfd.ITERATIONS
 
 
@@ -215,7 +212,7 @@ def test_eq24_readings():
     printed = tfd.minimum_source_resistance_as_printed(0.3, 105.0, 7.12)
     read = tfd.minimum_source_resistance(0.3, 105.0, 7.12)
     assert printed < 2.0
-    assert agrees(read, 60.0, STATED)
+    assert within(read, 60.0, STATED)
 
 
 # --------------------------------------------------------------------------
@@ -270,16 +267,16 @@ def rows():
 def test_example_recomputed(rows, key):
     value, agreeing = EXPECTED[key]
     row = rows[key]
-    assert agrees(row.recomputed, value, HAND)
+    assert within(row.recomputed, value, HAND)
     if row.unit == "dB":
-        assert agrees_db(row.recomputed, row.stated, STATED_DB) is agreeing
+        assert within_db(row.recomputed, row.stated, STATED_DB) is agreeing
     else:
-        assert agrees(row.recomputed, row.stated, STATED) is agreeing
+        assert within(row.recomputed, row.stated, STATED) is agreeing
 
 
 def test_back_solved_resistance_reproduces_the_table(rows):
     r_ef = rows["tfd_r_ef_19"].recomputed
-    assert agrees(tfd.optimum_source_resistance_simple(0.3, 105.0, FREQUENCY, 28.5e9, r_ef),
+    assert within(tfd.optimum_source_resistance_simple(0.3, 105.0, FREQUENCY, 28.5e9, r_ef),
                   59.8, 1e-6)
 
 
@@ -321,7 +318,7 @@ def test_nodal_noise_matches_the_sum_of_sources(k, r_s):
     nodal = tfd.stage_noise_factor(stage, ideal_bias(), 2.44e9, r_s)
     summed = tfd.noise_factor_from_sources(0.16, 800.0, 2.44e9, 50e9, 3.0, r_s,
                                            (1 - k * k) * stage.l1)
-    assert agrees(nodal - 1, summed - 1, NODAL)
+    assert within(nodal - 1, summed - 1, NODAL)
 
 
 @pytest.mark.parametrize("k", [0.53, 0.9, 0.99])
@@ -329,9 +326,9 @@ def test_cascode_noise_reaches_the_input_through_k_squared_over_n(k):
     stage = ideal_stage(k, 1.95e-9, 4.7e-9)
     share = tfd.noise_contributions(stage, ideal_bias(20.0), 2.44e9)["cascode"]
     n = tfd.turns_ratio(1.95e-9, 4.7e-9, k)
-    assert agrees(share, (k * k / n) ** 2 * 20.0 / 50.0, NODAL)
+    assert within(share, (k * k / n) ** 2 * 20.0 / 50.0, NODAL)
     # Eq. 11's 1 / n overstates it by 1 / k^4
-    assert not agrees(share, 20.0 / (n * n * 50.0), 0.5 * (1 - k ** 4))
+    assert not within(share, 20.0 / (n * n * 50.0), 0.5 * (1 - k ** 4))
 
 
 def test_feedback_transfer_of_an_ideal_follower():
@@ -339,7 +336,7 @@ def test_feedback_transfer_of_an_ideal_follower():
     assert tfd.derive_feedback_noise_transfer()[1] != 0
     assert tfd.derive_feedback_noise_transfer()[2] == 0
     ideal = tfd.feedback_transfer(2.44e9, 0.45e-9, 3.9e-9, 0.53)
-    assert agrees(abs(ideal), 0.53 * math.sqrt(0.45 / 3.9), NODAL)
+    assert within(abs(ideal), 0.53 * math.sqrt(0.45 / 3.9), NODAL)
     assert abs(tfd.feedback_transfer(2.44e9, 0.45e-9, 3.9e-9, 0.53, 88.0)) < abs(ideal)
 
 
@@ -358,4 +355,4 @@ def test_losses_and_follower_add_noise():
                            "primary", "secondary", "follower", "cascode"}
     assert all(value > 0 for value in shares.values())
     # Lg's loss in series with the source, both at one temperature, counts r_g / R_S
-    assert agrees(shares["series"], 6.0 / 50, NODAL)
+    assert within(shares["series"], 6.0 / 50, NODAL)
