@@ -241,11 +241,8 @@ def model_parameters(names: tuple, folder: Path, corner: devices.Corner | None =
     corner = corner or {entry.name: entry for entry in devices.corners()}[NOISE_CORNER]
     keys = [f"@{MODEL}[{name}]" for name in names]
     deck = "\n".join([
-        header(corner, f"npn13G2 Nx={UNITS} model parameters, corner {corner.name}"),
-        servo(NOISE_CURRENT, corner.temp),
-        "* Device",
-        DEVICE,
-        "",
+        *biased_device(corner, f"npn13G2 Nx={UNITS} model parameters, corner {corner.name}",
+                       NOISE_CURRENT, DEVICE),
         ".control",
         "set num_threads=1",
         "set numdgt=10",
