@@ -14,7 +14,7 @@ SOURCES   := $(wildcard brila/*.py brila/cells/*.py)
 DESIGN    := $(wildcard brila/design/*.py)
 DEVICES   := brila/design/npn13g2_nx10.csv
 
-.PHONY: all install gds extract size characterise study check test signoff pending clean
+.PHONY: all install gds extract size characterise study check test signoff lna pending clean
 
 # --------------------------------------------------------------------------
 # Main job
@@ -67,8 +67,12 @@ check: test signoff
 test: extract
 	$(PYTHON) -m pytest -q
 
-signoff: extract
+signoff: extract lna
 	$(SIGNOFF) run signoff/primitives.toml
+
+# The LNA runs on its schematic until it is drawn.
+lna: build/installed
+	$(SIGNOFF) run signoff/tfd_lna.toml
 
 pending:
 	@echo "signoff/pending:"

@@ -1,0 +1,34 @@
+two-tone intercept of the TFD LNA
+* ==========================================================================
+* tfd_lna_iip3.sp  two tones at -40 and -35 dBm, output on the FFT grid
+* ==========================================================================
+
+* Supply and load
+Vcc   vcc   0     {vdd}
+Xdut  rfin  rfout vcc 0 tfd_lna
+Rload rfout 0     50
+
+* Two tones of 6.325 mV EMF each, -40 dBm available from 50 ohm
+Vt1   t1    0     dc 0 sin(0 6.325m 2.435g)
+Vt2   t2    t1    dc 0 sin(0 6.325m 2.445g)
+Rsrc  t2    rfin  50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* Level 1, -40 dBm a tone
+tran 5p 300n 100n 5p
+linearize v(rfout)
+wrdata iip3_1.dat v(rfout)
+
+* Level 2, -35 dBm a tone
+reset
+alter @vt1[sin] = [ 0 11.25m 2.435g ]
+alter @vt2[sin] = [ 0 11.25m 2.445g ]
+tran 5p 300n 100n 5p
+linearize v(rfout)
+wrdata iip3_2.dat v(rfout)
+.endc
+.end

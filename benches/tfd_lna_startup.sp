@@ -1,0 +1,33 @@
+start-up of the TFD LNA from a supply ramp
+* ==========================================================================
+* tfd_lna_startup.sp  supply ramp from zero, current and V_CE
+* ==========================================================================
+
+* Supply ramp 0 to vdd in 1 us
+Vcc   vcc   0     pwl(0 0 1u {vdd})
+Xdut  rfin  rfout vcc 0 tfd_lna
+Rsrc  rfin  0     50
+Rload rfout 0     50
+
+.control
+set num_threads=1
+tran 2n 20u 0 10n
+set wr_singlescale
+set wr_vecnames
+
+* Supply current and V_CE of every npn13G2 group
+let idd   = -i(vcc) * 1000
+let vce_1 = v(xdut.c1) - v(xdut.e1)
+let vce_2 = v(xdut.out) - v(xdut.c1)
+let vce_3 = v(xdut.c3) - v(xdut.fb)
+let vce_4 = v(xdut.na)
+let vce_5 = v(xdut.pg) - v(xdut.eb)
+let vce_6 = v(xdut.su)
+let vce_7 = v(xdut.sd)
+let vce_10 = v(xdut.vb2) - v(xdut.sd)
+let vce_11 = v(vcc) - v(xdut.d3)
+let vce_8 = v(xdut.n1) - v(xdut.er1)
+let vce_9 = v(xdut.n3) - v(xdut.er3)
+wrdata startup.dat idd vce_1 vce_2 vce_3 vce_4 vce_5 vce_6 vce_7 vce_8 vce_9 vce_10 vce_11
+.endc
+.end

@@ -48,9 +48,11 @@ The table lists where each part lives.
 | brila/design/feedback.py | capacitive and inductive feedback of the wide-band paper |
 | brila/design/characterise.py, devices.py | npn13G2 device table from ngspice runs, and its reader |
 | brila/design/size.py | first sizing of the input stage |
+| brila/measure/ | figures of the LNA benches: S-parameters, noise figure, IIP3, settling |
+| spice/ | the LNA schematic and the inductor2 and inductor3 models |
 | benches/ | ngspice decks that `signoff` runs |
 | signoff/ | configurations, locked limits and the pending list |
-| doc/ | design review table, the primitives' datasheet and the sizing study |
+| doc/ | design review table, the primitives' datasheet, the sizing study and the LNA schematic's record |
 | tests/ | pytest, own cases, fixtures and planted faults |
 
 ## 4. Make targets
@@ -65,5 +67,6 @@ The table lists the targets of the Makefile.
 | `make size` | build/size/tfd_lna.json, the first sizing of the input stage |
 | `make study` | print the recomputed numbers of both papers and the bare device's noise |
 | `make characterise` | rewrite the committed device table brila/design/npn13g2_nx10.csv |
-| `make check` | pytest, then `signoff run signoff/primitives.toml` |
+| `make lna` | `signoff run signoff/tfd_lna.toml`, the LNA's rows on its schematic |
+| `make check` | pytest, then the sign-off of the LNA and of the primitives |
 | `make pending` | print the open items |
