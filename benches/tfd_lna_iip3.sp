@@ -13,6 +13,9 @@ Vt1   t1    0     dc 0 sin(0 6.325m 2.435g)
 Vt2   t2    t1    dc 0 sin(0 6.325m 2.445g)
 Rsrc  t2    rfin  50
 
+* IM3 sits 70 dB under the tones, so the solver's own error must sit lower.
+.options reltol=1e-5 vntol=1e-9
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -18,6 +18,18 @@ let idd = -i(vcc) * 1000
 let ic1 = (@q.xdut.xq1a.qnpn13g2[ic] + @q.xdut.xq1b.qnpn13g2[ic] + @q.xdut.xq1c.qnpn13g2[ic] + @q.xdut.xq1d.qnpn13g2[ic]) * 1000
 let ic3 = (@q.xdut.xq3a.qnpn13g2[ic] + @q.xdut.xq3b.qnpn13g2[ic] + @q.xdut.xq3c.qnpn13g2[ic] + @q.xdut.xq3d.qnpn13g2[ic]) * 1000
 
+* Branch currents from VCC, for the hand sum against idd
+let i_load     = (@q.xdut.xq2a.qnpn13g2[ic] + @q.xdut.xq2b.qnpn13g2[ic]) * 1000
+let i_follower = (@q.xdut.xq3a.qnpn13g2[ic] + @q.xdut.xq3b.qnpn13g2[ic] + @q.xdut.xq3c.qnpn13g2[ic] + @q.xdut.xq3d.qnpn13g2[ic]) * 1000
+let i_replica1 = (@q.xdut.xqr1a.qnpn13g2[ic] + @q.xdut.xqr1a.qnpn13g2[ib] + @q.xdut.xqr1b.qnpn13g2[ic] + @q.xdut.xqr1b.qnpn13g2[ib] + @q.xdut.xqr1c.qnpn13g2[ic] + @q.xdut.xqr1c.qnpn13g2[ib] + @q.xdut.xqr1d.qnpn13g2[ic] + @q.xdut.xqr1d.qnpn13g2[ib] + @q.xdut.xq1a.qnpn13g2[ib] + @q.xdut.xq1b.qnpn13g2[ib] + @q.xdut.xq1c.qnpn13g2[ib] + @q.xdut.xq1d.qnpn13g2[ib]) * 1000
+let i_replica3 = (@q.xdut.xqr3a.qnpn13g2[ic] + @q.xdut.xqr3a.qnpn13g2[ib] + @q.xdut.xqr3b.qnpn13g2[ic] + @q.xdut.xqr3b.qnpn13g2[ib] + @q.xdut.xqr3c.qnpn13g2[ic] + @q.xdut.xqr3c.qnpn13g2[ib] + @q.xdut.xqr3d.qnpn13g2[ic] + @q.xdut.xqr3d.qnpn13g2[ib] + @q.xdut.xq3a.qnpn13g2[ib] + @q.xdut.xq3b.qnpn13g2[ib] + @q.xdut.xq3c.qnpn13g2[ib] + @q.xdut.xq3d.qnpn13g2[ib]) * 1000
+let i_cascode  = (@q.xdut.xqs1.qnpn13g2[ic] + @q.xdut.xqs2.qnpn13g2[ic] + @q.xdut.xqs3.qnpn13g2[ic] + @q.xdut.xqs4.qnpn13g2[ic] + @q.xdut.xq2a.qnpn13g2[ib] + @q.xdut.xq2b.qnpn13g2[ib]) * 1000
+let i_pair     = (@q.xdut.xqb1.qnpn13g2[ic] + @q.xdut.xqb1.qnpn13g2[ib] + @q.xdut.xqb2.qnpn13g2[ic] + @q.xdut.xqb2.qnpn13g2[ib] + @q.xdut.xqb3.qnpn13g2[ic] + @q.xdut.xqb3.qnpn13g2[ib] + @q.xdut.xqb4.qnpn13g2[ic] + @q.xdut.xqb4.qnpn13g2[ib] + @q.xdut.xqb5.qnpn13g2[ic] + @q.xdut.xqb5.qnpn13g2[ib] + @q.xdut.xqb6.qnpn13g2[ic] + @q.xdut.xqb6.qnpn13g2[ib] + @q.xdut.xqb7.qnpn13g2[ic] + @q.xdut.xqb7.qnpn13g2[ib] + @q.xdut.xqb8.qnpn13g2[ic] + @q.xdut.xqb8.qnpn13g2[ib]) * 1000
+let i_diode    = (@q.xdut.xqa.qnpn13g2[ic] + @q.xdut.xqa.qnpn13g2[ib] + @q.xdut.xqsu1.qnpn13g2[ib] + @q.xdut.xqsu2.qnpn13g2[ib] + @q.xdut.xqs1.qnpn13g2[ib] + @q.xdut.xqs2.qnpn13g2[ib] + @q.xdut.xqs3.qnpn13g2[ib] + @q.xdut.xqs4.qnpn13g2[ib]) * 1000
+let i_core     = i_pair + i_diode
+let i_startup  = (@q.xdut.xqsu1.qnpn13g2[ic] + @q.xdut.xqsu2.qnpn13g2[ic]) * 1000
+let i_sum      = i_load + i_follower + i_replica1 + i_replica3 + i_cascode + i_core + i_startup
+
 * V_CE of every npn13G2 group
 let vce = vector(11)
 let vce[0] = v(xdut.c1) - v(xdut.e1)
@@ -41,6 +53,14 @@ print vce
 echo "idd_ma = $&idd"
 echo "ic1_ma = $&ic1"
 echo "ic3_ma = $&ic3"
+echo "i_load_ma = $&i_load"
+echo "i_follower_ma = $&i_follower"
+echo "i_replica1_ma = $&i_replica1"
+echo "i_replica3_ma = $&i_replica3"
+echo "i_cascode_ma = $&i_cascode"
+echo "i_core_ma = $&i_core"
+echo "i_startup_ma = $&i_startup"
+echo "i_sum_ma = $&i_sum"
 echo "vce1_v = $&vce1"
 echo "vce2_v = $&vce2"
 echo "vce3_v = $&vce3"
