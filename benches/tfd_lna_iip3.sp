@@ -13,16 +13,20 @@ Vt1   t1    0     dc 0 sin(0 6.325m 2.435g)
 Vt2   t2    t1    dc 0 sin(0 6.325m 2.445g)
 Rsrc  t2    rfin  50
 
-* IM3 sits 70 dB under the tones, so the solver's own error must sit lower.
-.options reltol=1e-5 vntol=1e-9
+* IM3 sits 75 dB under the tones at -40 dBm, and the IIP3 script wants the
+* free bins 30 dB under that. reltol=1e-5 left a floor near -103 dBc.
+.options reltol=1e-6 vntol=1e-9
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* The first 1.1 us settle and are not saved. After 100 to 900 ns the bias
+* was still drifting, and the drift spread the tones into the free bins.
+
 * Level 1, -40 dBm a tone
-tran 5p 300n 100n 5p
+tran 5p 1300n 1100n 5p
 linearize v(rfout)
 wrdata iip3_1.dat v(rfout)
 
@@ -30,7 +34,7 @@ wrdata iip3_1.dat v(rfout)
 reset
 alter @vt1[sin] = [ 0 11.25m 2.435g ]
 alter @vt2[sin] = [ 0 11.25m 2.445g ]
-tran 5p 300n 100n 5p
+tran 5p 1300n 1100n 5p
 linearize v(rfout)
 wrdata iip3_2.dat v(rfout)
 .endc
