@@ -50,7 +50,11 @@ below.
      - A plain replica base feed lets I_C1 follow beta.
      - major
      - Beta-compensated replica feed through N R_B.
-     - Issue 4, the LNA operating point at five corners.
+     - ``signoff run signoff/tfd_lna.toml`` on the schematic, op bench at
+       five corners (``doc/tfd_lna_schematic.rst`` section 8): I_C1 over
+       the replica's branch stays within 9.69 to 9.91, but I_C1 still
+       moves -15 % to +19 % with rsil's sheet spread, so the 10 % target
+       is not met yet.
    * - R4
      - HBT mismatch is 10 % per instance, and the deck merges parallel
        units unless told not to.
@@ -66,8 +70,12 @@ below.
      - blocker
      - Operating point found at schematic level first; IIP3 bench with a
        fixed 5 ps step.
-     - Issue 4, the schematic operating point. The first sizing of
-       ``doc/tfd_study.rst`` gives no IIP3 estimate.
+     - Attempt 1 of the schematic operating point
+       (``doc/tfd_lna_schematic.rst`` section 8): every binding row holds
+       on the schematic at five corners and 30 samples, IIP3 at least
+       -5.42 dBm and S21 at least 12.03 dB, without the pad, lead and
+       passive-corner cases. ``tests/test_iip3.py`` reads the cubic source
+       at -60 dBc with the bench's settings.
    * - R6
      - The assumed coupling of 0.85 to 0.92 cannot be drawn at L2/L1
        near 4.
