@@ -22,8 +22,8 @@ The schematic is spice/tfd_lna.spice. Every device is a kit device
 (npn13G2, sg13_hv_pmos, sg13_hv_nmos, rppd, rsil, cap_cmim) except the two
 windings, which are the project's inductor2 and inductor3 models of
 spice/inductors.spice. Those hold only L, K and R elements. The winding
-capacitances stand beside each instance as explicit C elements, estimated
-from the ITF for windings of the section's sizes until the drawn windings
+capacitances stand beside each instance as explicit C elements. They are
+estimates for windings of these sizes and stay until the drawn windings
 give their own values.
 
 The values come from build/size/tfd_lna.json (Q1 of 4 units, L1 0.45 nH,

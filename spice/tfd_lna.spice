@@ -55,8 +55,8 @@ XCOUT4 out   RFOUT cap_cmim   w=50u l=50u
 * --------------------------------------------------------------------------
 * Winding capacitance estimates
 * --------------------------------------------------------------------------
-* Plate and fringe estimates from the ITF for the windings of section 7's
-* sizes. They stay until the drawn windings give their own values.
+* Estimates for windings of these sizes. They stay until the drawn windings
+* give their own values.
 CLGA   RFIN  VSS   75f
 CLGB   ing   VSS   75f
 CT1AB  e1    fb    25f
