@@ -228,7 +228,13 @@ script's tests hold it to.
 The IIP3 bench settles for 1.1 us at reltol 1e-6. With 100 ns of settling
 the bias still drifted after the tones started, and the drift lifted the
 free bins beside the tones to -66 dBc, above IM3 at -40 dBm. With reltol
-1e-5 the solver's own floor sat near -103 dBc. Each V_CE figure covers the
+1e-5 the solver's own floor sat near -103 dBc. As a second simulation, the
+tt deck of the iip3 bench was run once with ``ngspice -b`` and a maximum
+step of 1 ps in place of 5 ps, on the same output grid. The same bins then
+gave IM3 of -75.33 dBc at -40 dBm against -75.59 dBc, and an intercept of
+-2.34 dBm against -2.29 dBm, read from the FFT directly. The script itself
+calls the 1 ps run undecided, because its free bins sit at -129 dBm
+against -140 dBm at 5 ps. The run took 24 min. Each V_CE figure covers the
 eleven collector and emitter pairs of the schematic, which
 tests/test_lna_benches.py holds against the netlist.
 
