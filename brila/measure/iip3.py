@@ -3,12 +3,13 @@
 # ==========================================================================
 import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
 import numpy
+
+from brila.measure import wrdata
 
 # --------------------------------------------------------------------------
 # Bench conventions
@@ -60,13 +61,7 @@ def read_wave(path: Path, window: float = WINDOW):
     first and is dropped.
     """
     path = Path(path)
-    if not path.is_file():
-        raise Iip3Error(f"{path}: missing")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise Iip3Error(f"{path}: unreadable ({error})") from None
-    lines = text.rstrip().split("\n")
+    lines = wrdata.read_lines(path, Iip3Error)
 
     # Header
     if tuple(lines[0].split()) != HEADER:
@@ -75,24 +70,14 @@ def read_wave(path: Path, window: float = WINDOW):
             "(set wr_singlescale and wr_vecnames before wrdata)")
 
     # Rows, and the coarsest printed digit of the output
-    rows = []
+    rows = wrdata.read_rows(path, lines, len(HEADER), Iip3Error)
     resolution = 0.0
     for number, line in enumerate(lines[1:], start=2):
-        cells = line.split()
-        if len(cells) != len(HEADER):
-            raise Iip3Error(f"{path}: line {number} has {len(cells)} columns, {len(HEADER)} expected")
-        try:
-            values = [float(cell) for cell in cells]
-        except ValueError:
-            raise Iip3Error(f"{path}: line {number} holds a non-numeric cell: '{line.strip()}'") from None
-        if not all(math.isfinite(value) for value in values):
-            raise Iip3Error(f"{path}: line {number} holds a value that is not finite: '{line.strip()}'")
-        printed = NUMBER.fullmatch(cells[1])
+        printed = NUMBER.fullmatch(line.split()[1])
         if printed is None:
             raise Iip3Error(f"{path}: line {number} holds a non-numeric cell: '{line.strip()}'")
         decimals, exponent = printed.groups()
         resolution = max(resolution, 10.0 ** (int(exponent or 0) - len(decimals)))
-        rows.append(values)
     if len(rows) < 3:
         raise Iip3Error(f"{path}: {len(rows)} data lines, too few for a window")
     data = numpy.array(rows)
@@ -240,8 +225,7 @@ def main(arguments=None) -> int:
     parser.add_argument("--window", type=float, default=WINDOW, help="saved length, s")
     options = parser.parse_args(arguments)
 
-    # signoff starts a post script in the project's root, not in the run folder.
-    folder = options.dir or Path(os.environ.get("SIGNOFF_DIR") or ".")
+    folder = wrdata.run_folder(options.dir)
     try:
         found = figures(folder, options.levels, options.tones, options.window)
     except Iip3Error as error:

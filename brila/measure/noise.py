@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy
 
+from brila.measure import wrdata
+
 # --------------------------------------------------------------------------
 # Bench conventions
 # --------------------------------------------------------------------------
@@ -28,10 +30,6 @@ KELVIN      = 273.15
 # noiseless two-port reads F = 1 to the printed precision.
 BOLTZMANN   = 1.38064852e-23    # J/K
 
-# ngspice's wrdata prints nine significant digits, so an edge frequency
-# printed from the sweep may sit up to 5e-9 off the set value.
-EDGE_SLACK  = 1e-8
-
 # F below 1 by no more than this is print rounding and reads as F = 1.
 # Anything lower is a broken noise model, not a quiet amplifier.
 FLOOR_SLACK = 1e-6
@@ -50,13 +48,7 @@ class NoiseError(RuntimeError):
 def read_noise(path: Path):
     """Frequency and input-referred noise density of one wrdata file, read strictly."""
     path = Path(path)
-    if not path.is_file():
-        raise NoiseError(f"{path}: missing")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise NoiseError(f"{path}: unreadable ({error})") from None
-    lines = text.rstrip().split("\n")
+    lines = wrdata.read_lines(path, NoiseError)
 
     # Header
     header = tuple(lines[0].split())
@@ -66,20 +58,10 @@ def read_noise(path: Path):
             "(set wr_singlescale and wr_vecnames before wrdata, in the noise1 plot)")
 
     # Rows
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        cells = line.split()
-        if len(cells) != len(HEADER):
-            raise NoiseError(f"{path}: line {number} has {len(cells)} columns, {len(HEADER)} expected")
-        try:
-            values = [float(cell) for cell in cells]
-        except ValueError:
-            raise NoiseError(f"{path}: line {number} holds a non-numeric cell: '{line.strip()}'") from None
-        if not all(math.isfinite(value) for value in values):
-            raise NoiseError(f"{path}: line {number} holds a value that is not finite: '{line.strip()}'")
+    rows = wrdata.read_rows(path, lines, len(HEADER), NoiseError)
+    for number, values in enumerate(rows, start=2):
         if values[1] < 0:
-            raise NoiseError(f"{path}: line {number} holds a negative noise density: '{line.strip()}'")
-        rows.append(values)
+            raise NoiseError(f"{path}: line {number} holds a negative noise density: '{lines[number - 1].strip()}'")
     if not rows:
         raise NoiseError(f"{path}: no data lines")
 
@@ -111,11 +93,8 @@ def greatest_figure(frequency, factor, low: float = BAND_LOW, high: float = BAND
     factor = numpy.asarray(factor, dtype=float)
 
     # Coverage
-    if frequency[0] > low * (1 + EDGE_SLACK) or frequency[-1] < high * (1 - EDGE_SLACK):
-        raise NoiseError(
-            f"noise sweep spans {frequency[0]:.6g} to {frequency[-1]:.6g} Hz "
-            f"and does not cover {low:.6g} to {high:.6g} Hz")
-    inside = (frequency >= low * (1 - EDGE_SLACK)) & (frequency <= high * (1 + EDGE_SLACK))
+    wrdata.check_covered(frequency, low, high, "noise", NoiseError)
+    inside = wrdata.inside(frequency, low, high)
     if not inside.any():
         raise NoiseError(f"noise sweep has no point in {low:.6g} to {high:.6g} Hz")
 
@@ -170,8 +149,7 @@ def main(arguments=None) -> int:
                         help=f"source resistance rsrc; default {SOURCE_OHMS:g}")
     options = parser.parse_args(arguments)
 
-    # signoff starts a post script in the project's root, not in the run folder.
-    folder = options.dir or Path(os.environ.get("SIGNOFF_DIR") or ".")
+    folder = wrdata.run_folder(options.dir)
     try:
         celsius = circuit_temperature(options.temp)
         found = figures(folder, celsius, options.source_ohms)

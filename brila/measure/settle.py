@@ -3,12 +3,13 @@
 # ==========================================================================
 import argparse
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
 import numpy
+
+from brila.measure import wrdata
 
 # --------------------------------------------------------------------------
 # Bench conventions
@@ -43,13 +44,7 @@ def _number(text: str) -> bool:
 def read_transient(path: Path):
     """Column names and an (N, columns) array of one wrdata file, read strictly."""
     path = Path(path)
-    if not path.is_file():
-        raise SettleError(f"{path}: missing")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise SettleError(f"{path}: unreadable ({error})") from None
-    lines = text.rstrip().split("\n")
+    lines = wrdata.read_lines(path, SettleError)
 
     # Header
     names = lines[0].split()
@@ -68,19 +63,7 @@ def read_transient(path: Path):
         raise SettleError(f"{path}: header '{lines[0].strip()}' has no {CURRENT} column")
 
     # Rows
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        cells = line.split()
-        if len(cells) != len(names):
-            raise SettleError(
-                f"{path}: line {number} has {len(cells)} columns, {len(names)} expected")
-        try:
-            values = [float(cell) for cell in cells]
-        except ValueError:
-            raise SettleError(f"{path}: line {number} holds a non-numeric cell: '{line.strip()}'") from None
-        if not all(math.isfinite(value) for value in values):
-            raise SettleError(f"{path}: line {number} holds a value that is not finite: '{line.strip()}'")
-        rows.append(values)
+    rows = wrdata.read_rows(path, lines, len(names), SettleError)
     if len(rows) < 2:
         raise SettleError(f"{path}: {len(rows)} data lines, at least 2 expected")
 
@@ -189,8 +172,7 @@ def main(arguments=None) -> int:
                         help="settling band as a fraction of the final current")
     options = parser.parse_args(arguments)
 
-    # signoff starts a post script in the project's root, not in the run folder.
-    folder = options.dir or Path(os.environ.get("SIGNOFF_DIR") or ".")
+    folder = wrdata.run_folder(options.dir)
     try:
         found = figures(folder, options.file, options.events, options.at, options.tolerance)
     except SettleError as error:

@@ -3,12 +3,13 @@
 # ==========================================================================
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy
 import skrf
+
+from brila.measure import wrdata
 
 # --------------------------------------------------------------------------
 # Bench conventions
@@ -24,10 +25,6 @@ BAND_LOW    = 2.40e9            # Hz
 BAND_HIGH   = 2.48e9
 WIDE_LOW    = 0.1e9
 WIDE_HIGH   = 30e9
-
-# ngspice's wrdata prints nine significant digits, so an edge frequency
-# printed from the sweep may sit up to 5e-9 off the set value.
-EDGE_SLACK  = 1e-8
 
 FIGURES     = ("s11_max_db", "s21_min_db", "s22_max_db", "s12_max_db", "mu_min")
 
@@ -51,13 +48,7 @@ def touchstone_file(folder: Path, sweep: str) -> Path:
 def read_port(path: Path):
     """Header words and an (N, 5) array of one wrdata file, read strictly."""
     path = Path(path)
-    if not path.is_file():
-        raise SparamsError(f"{path}: missing")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise SparamsError(f"{path}: unreadable ({error})") from None
-    lines = text.rstrip().split("\n")
+    lines = wrdata.read_lines(path, SparamsError)
 
     # Header
     # The names are checked, not only counted, so that a bench writing
@@ -70,18 +61,7 @@ def read_port(path: Path):
             "(set wr_singlescale and wr_vecnames before wrdata)")
 
     # Rows
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        cells = line.split()
-        if len(cells) != COLUMNS:
-            raise SparamsError(f"{path}: line {number} has {len(cells)} columns, {COLUMNS} expected")
-        try:
-            values = [float(cell) for cell in cells]
-        except ValueError:
-            raise SparamsError(f"{path}: line {number} holds a non-numeric cell: '{line.strip()}'") from None
-        if not all(math.isfinite(value) for value in values):
-            raise SparamsError(f"{path}: line {number} holds a value that is not finite: '{line.strip()}'")
-        rows.append(values)
+    rows = wrdata.read_rows(path, lines, COLUMNS, SparamsError)
     if len(rows) < 2:
         raise SparamsError(f"{path}: {len(rows)} data lines, at least 2 expected")
 
@@ -130,25 +110,14 @@ def write_touchstone(network: skrf.Network, folder: Path, sweep: str) -> Path:
 # Figures
 # --------------------------------------------------------------------------
 
-def _covered(frequency, low, high, what):
-    if frequency[0] > low * (1 + EDGE_SLACK) or frequency[-1] < high * (1 - EDGE_SLACK):
-        raise SparamsError(
-            f"{what} sweep spans {frequency[0]:.6g} to {frequency[-1]:.6g} Hz "
-            f"and does not cover {low:.6g} to {high:.6g} Hz")
-
-
-def _inside(frequency, low, high):
-    return (frequency >= low * (1 - EDGE_SLACK)) & (frequency <= high * (1 + EDGE_SLACK))
-
-
 def band_figures(band: skrf.Network, low: float = BAND_LOW, high: float = BAND_HIGH) -> dict:
     """Greatest |S11|, |S22|, |S12| and least |S21| in dB over low to high.
 
     A magnitude of exactly zero gives -inf here; figures() refuses it.
     """
     frequency = band.f
-    _covered(frequency, low, high, "band")
-    inside = _inside(frequency, low, high)
+    wrdata.check_covered(frequency, low, high, "band", SparamsError)
+    inside = wrdata.inside(frequency, low, high)
     if not inside.any():
         raise SparamsError(f"band sweep has no point in {low:.6g} to {high:.6g} Hz")
     with numpy.errstate(divide="ignore"):
@@ -174,10 +143,10 @@ def edge_stability(network: skrf.Network):
 def least_stability(wide: skrf.Network, band: skrf.Network,
                     low: float = WIDE_LOW, high: float = WIDE_HIGH) -> float:
     """Least mu over low to high, on the wide and band sweeps together."""
-    _covered(wide.f, low, high, "wide")
+    wrdata.check_covered(wide.f, low, high, "wide", SparamsError)
     frequency = numpy.concatenate([wide.f, band.f])
     mu = numpy.concatenate([edge_stability(wide), edge_stability(band)])
-    inside = _inside(frequency, low, high)
+    inside = wrdata.inside(frequency, low, high)
     undefined = inside & ~numpy.isfinite(mu)
     if undefined.any():
         raise SparamsError(f"mu is undefined at {frequency[undefined][0]:.6g} Hz")
@@ -220,8 +189,7 @@ def main(arguments=None) -> int:
                         help="run folder; default $SIGNOFF_DIR, else the current folder")
     options = parser.parse_args(arguments)
 
-    # signoff starts a post script in the project's root, not in the run folder.
-    folder = options.dir or Path(os.environ.get("SIGNOFF_DIR") or ".")
+    folder = wrdata.run_folder(options.dir)
     try:
         found = figures(folder)
     except (SparamsError, OSError) as error:
