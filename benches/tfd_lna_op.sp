@@ -20,7 +20,7 @@ let ic3 = (@q.xdut.xq3a.qnpn13g2[ic] + @q.xdut.xq3b.qnpn13g2[ic] + @q.xdut.xq3c.
 
 * Branch currents from VCC, for the hand sum against idd
 let i_load     = (@q.xdut.xq2a.qnpn13g2[ic] + @q.xdut.xq2b.qnpn13g2[ic]) * 1000
-let i_follower = (@q.xdut.xq3a.qnpn13g2[ic] + @q.xdut.xq3b.qnpn13g2[ic] + @q.xdut.xq3c.qnpn13g2[ic] + @q.xdut.xq3d.qnpn13g2[ic]) * 1000
+let i_follower = ic3
 let i_replica1 = (@q.xdut.xqr1a.qnpn13g2[ic] + @q.xdut.xqr1a.qnpn13g2[ib] + @q.xdut.xqr1b.qnpn13g2[ic] + @q.xdut.xqr1b.qnpn13g2[ib] + @q.xdut.xqr1c.qnpn13g2[ic] + @q.xdut.xqr1c.qnpn13g2[ib] + @q.xdut.xqr1d.qnpn13g2[ic] + @q.xdut.xqr1d.qnpn13g2[ib] + @q.xdut.xq1a.qnpn13g2[ib] + @q.xdut.xq1b.qnpn13g2[ib] + @q.xdut.xq1c.qnpn13g2[ib] + @q.xdut.xq1d.qnpn13g2[ib]) * 1000
 let i_replica3 = (@q.xdut.xqr3a.qnpn13g2[ic] + @q.xdut.xqr3a.qnpn13g2[ib] + @q.xdut.xqr3b.qnpn13g2[ic] + @q.xdut.xqr3b.qnpn13g2[ib] + @q.xdut.xqr3c.qnpn13g2[ic] + @q.xdut.xqr3c.qnpn13g2[ib] + @q.xdut.xqr3d.qnpn13g2[ic] + @q.xdut.xqr3d.qnpn13g2[ib] + @q.xdut.xq3a.qnpn13g2[ib] + @q.xdut.xq3b.qnpn13g2[ib] + @q.xdut.xq3c.qnpn13g2[ib] + @q.xdut.xq3d.qnpn13g2[ib]) * 1000
 let i_cascode  = (@q.xdut.xqs1.qnpn13g2[ic] + @q.xdut.xqs2.qnpn13g2[ic] + @q.xdut.xqs3.qnpn13g2[ic] + @q.xdut.xqs4.qnpn13g2[ic] + @q.xdut.xq2a.qnpn13g2[ib] + @q.xdut.xq2b.qnpn13g2[ib]) * 1000
