@@ -5,12 +5,13 @@
 PYTHON    ?= python3
 SIGNOFF   ?= signoff
 NPN_CELLS := npn_pair_n1 npn_pair_n8 npn_array_m4_nx10 npn_array_m2_nx10
-CELLS     := $(NPN_CELLS) guard_ring_20x10
+INDUCTORS := transformer_1to5 transformer_1to1 spiral_2n spiral_6n
+CELLS     := $(NPN_CELLS) $(INDUCTORS) guard_ring_20x10
 
 GDS       := $(CELLS:%=build/gds/%.gds)
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
-EXTRACTED := $(NPN_CELLS:%=build/extracted/%.spice)
-SOURCES   := $(wildcard brila/*.py brila/cells/*.py)
+EXTRACTED := $(NPN_CELLS:%=build/extracted/%.spice) $(INDUCTORS:%=build/extracted/%.spice)
+SOURCES   := $(wildcard brila/*.py brila/cells/*.py) brila/design/inductor_targets.toml
 DESIGN    := $(wildcard brila/design/*.py)
 DEVICES   := brila/design/npn13g2_nx10.csv
 
@@ -36,7 +37,7 @@ $(GDS) $(NETLISTS) &: $(SOURCES) build/installed
 
 extract: $(EXTRACTED)
 
-build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice brila/extract.py
+build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice $(SOURCES)
 	$(PYTHON) -m brila.extract $* --gds build/gds/$*.gds --schematic build/netlist/$*.spice \
 	    --out $@ --work build/extract/$*
 

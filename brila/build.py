@@ -4,10 +4,43 @@
 """python3 -m brila.build [CELL ...] writes build/gds and build/netlist."""
 
 import argparse
+import functools
 import sys
+import tomllib
 from pathlib import Path
 
-from brila.cells import guard_ring, npn_array, npn_pair
+from brila import lumped, windings
+from brila.cells import guard_ring, npn_array, npn_pair, spiral, transformer
+
+TARGETS = Path(__file__).resolve().parent / "design" / "inductor_targets.toml"
+
+# Placeholder values for the first drawing, whose windings give r1 and r2
+SKETCH = {
+    "inductor2": {"l1": 1e-9, "r1": 1.0, "tcr1": 3.8e-3},
+    "inductor3": {"l1": 1e-9, "l2": 1e-9, "k": 0.5, "r1": 1.0, "r2": 1.0,
+                  "tcr1": 3.7e-3, "tcr2": 3.8e-3},
+}
+
+
+def designed(generator, cell_name: str, **geometry):
+    """An inductor cell whose netlist line takes the committed targets.
+
+    The cell is drawn once to trace its windings for r1, r2 and their
+    temperature coefficients, then drawn again with the full line.
+    """
+    entries = tomllib.loads(TARGETS.read_text())[cell_name]
+    if len(entries) != 1:
+        raise ValueError(f"{cell_name}: one inductor instance is drawn, "
+                         f"{TARGETS.name} lists {len(entries)}")
+    target = next(iter(entries.values()))
+    kind = target["model"]
+    sketch = generator(**geometry, model=SKETCH[kind], cell_name=cell_name)
+    traced = windings.trace(sketch.layout, sketch.cell)
+    computed = lumped.lump(kind, traced[0].windings).parameters
+    model = {key: target[key] if key in ("l1", "l2", "k") else computed[key]
+             for key in SKETCH[kind]}
+    return generator(**geometry, model=model, cell_name=cell_name)
+
 
 # Signed-off sizes
 CATALOGUE = {
@@ -16,6 +49,22 @@ CATALOGUE = {
     npn_array.name(4, 10):    (npn_array.build,  {"units": 4, "nx": 10}),
     npn_array.name(2, 10):    (npn_array.build,  {"units": 2, "nx": 10}),
     guard_ring.name(20, 10):  (guard_ring.build, {"inner_width": 20, "inner_height": 10}),
+    "transformer_1to5":       (functools.partial(designed, transformer.build),
+                               {"cell_name": "transformer_1to5", "primary_turns": 1,
+                                "secondary_turns": 2, "primary_width": 20,
+                                "secondary_width": 10, "primary_inner_diameter": 200,
+                                "secondary_inner_diameter": 245}),
+    "transformer_1to1":       (functools.partial(designed, transformer.build),
+                               {"cell_name": "transformer_1to1", "primary_turns": 1,
+                                "secondary_turns": 1, "primary_width": 20,
+                                "secondary_width": 20, "primary_inner_diameter": 222,
+                                "secondary_inner_diameter": 222}),
+    "spiral_2n":              (functools.partial(designed, spiral.build),
+                               {"cell_name": "spiral_2n", "turns": 3, "width": 10,
+                                "inner_diameter": 120}),
+    "spiral_6n":              (functools.partial(designed, spiral.build),
+                               {"cell_name": "spiral_6n", "turns": 5, "width": 8,
+                                "inner_diameter": 130}),
 }
 
 

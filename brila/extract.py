@@ -28,13 +28,11 @@ from pathlib import Path
 import klayout.db as db
 import klayout.pex as pex
 
-from brila import tech
+from brila import lumped, tech, windings
 from brila.gds import GdsError, read as read_gds
+from brila.tech import EPSILON_0, FRINGE_FACTOR, FRINGE_POWER, DielectricStack
 
-EPSILON_0 = 8.8541878128e-18    # F/um
 COUPLING_SPACINGS = 3           # lateral coupling reach, in minimum spacings
-FRINGE_FACTOR = 1.40            # one edge's term, Sakurai and Tamaru
-FRINGE_POWER = 0.222
 RESISTANCE_FLOOR = 1e-3         # ohm, keeps zero-ohm elements out of ngspice
 DECK_TIMEOUT = 900              # s
 
@@ -50,8 +48,19 @@ SPACING_RULES = {
 
 # Terminal order of the schematic's call, by device class
 TERMINALS = {
-    "npn13g2": ("C", "B", "E", "S"),
+    "npn13g2":   ("C", "B", "E", "S"),
+    "inductor":  ("inductor_1", "inductor_2", "inductor_sub"),
+    "inductor3": ("inductor3_1", "inductor3_2", "inductor3_3", "inductor3_sub"),
 }
+
+# Inductors: the deck's class, the schematic's model and the size parameters
+INDUCTORS = {
+    "inductor":  "inductor2",
+    "inductor3": "inductor3",
+}
+INDUCTOR_SIZES = ("w", "s", "d", "nr_r")
+SUBSTRATE_TERMINALS = ("S", "inductor_sub", "inductor3_sub")
+MARKER = "IND"
 
 # The cut that lands each terminal on Metal1, and whether it lies over the
 # base block. A terminal not listed, such as the substrate, has no contact.
@@ -208,6 +217,16 @@ class Device:
     outline: db.Box
     name: str = ""
     nodes: dict = field(default_factory=dict)   # terminal -> (net key, port group)
+    sizes: dict = field(default_factory=dict)   # an inductor's w, s, d and nr_r
+    shapes: dict = field(default_factory=dict)  # terminal -> Region of its port shape
+
+    @property
+    def inductor(self) -> bool:
+        return self.model.lower() in INDUCTORS
+
+    @property
+    def schematic_model(self) -> str:
+        return INDUCTORS.get(self.model.lower(), self.model).lower()
 
 
 def read_devices(database: Path, netlist: Path, cell: str) -> list:
@@ -229,20 +248,26 @@ def read_devices(database: Path, netlist: Path, cell: str) -> list:
         model = device.device_class().name
         if model.lower() not in TERMINALS:
             raise ExtractError(f"the layout holds a {model}, which the extractor cannot connect")
-        nets, outline = {}, db.Box()
+        nets, outline, shapes = {}, db.Box(), {}
         for definition in device.device_class().terminal_definitions():
             net = device.net_for_terminal(definition.id())
             if net is None:
                 raise ExtractError(f"terminal {definition.name} of a {model} is unconnected")
             nets[definition.name] = net.name or net.expanded_name()
-            if definition.name == "S":
+            if definition.name in SUBSTRATE_TERMINALS:
                 continue
+            shapes[definition.name] = db.Region()
             for reference in net.each_terminal():
                 if reference.device().id() == device.id() \
                         and reference.terminal_id() == definition.id():
                     for region in lvs.shapes_of_terminal(reference, db.ICplxTrans()).values():
                         outline += region.bbox()
-        devices.append(Device(model, nets, int(round(device.parameter("Nx"))), outline))
+                        shapes[definition.name] += region
+        if model.lower() in INDUCTORS:
+            sizes = {name: device.parameter(name) for name in INDUCTOR_SIZES}
+            devices.append(Device(model, nets, 1, outline, sizes=sizes, shapes=shapes))
+        else:
+            devices.append(Device(model, nets, int(round(device.parameter("Nx"))), outline))
 
     written = _device_lines(netlist)
     if written != len(devices):
@@ -294,6 +319,18 @@ class Metal:
         self.regions = {index: self.l2n.make_layer(index, name) for name, index
                         in list(self.metals.items()) + list(self.cuts.items())}
 
+        # The kit deck takes the top metals under an inductor marker out of the
+        # nets, because the windings are the device; the same is done here.
+        marker_index = layer_index(layout, MARKER)
+        self.markers = db.Region(top.begin_shapes_rec(marker_index)).merged()
+        if not self.markers.is_empty():
+            marker = self.l2n.make_layer(marker_index, MARKER)
+            for name in ("TopMetal1", "TopMetal2"):
+                index = self.metals[name]
+                cleared = self.regions[index] - marker
+                self.l2n.register(cleared, f"{name}_outside")
+                self.regions[index] = cleared
+
         # Connectivity and labels
         for name, index in self.metals.items():
             self.l2n.connect(self.regions[index])
@@ -309,6 +346,8 @@ class Metal:
         # Every net's metal, for shielding
         self.flat = {index: db.Region(top.begin_shapes_rec(index)).merged()
                      for index in self.metals.values()}
+        for name in ("TopMetal1", "TopMetal2"):
+            self.flat[self.metals[name]] -= self.markers
 
     def net_at(self, metal: str, point: db.Point):
         return self.l2n.probe_net(self.regions[self.metals[metal]], point)
@@ -358,6 +397,28 @@ def contact_areas(layout: db.Layout, top: db.Cell, device: Device) -> dict:
     return found
 
 
+def lead_contacts(metal: Metal, device: Device) -> dict:
+    """Terminal -> (metal, Region) where the lead meets each port shape.
+
+    The port shapes lie inside the marker, so each is grown by one grid step
+    to reach the lead metal outside it.
+    """
+    grow = int(round(tech.grid() / metal.dbu))
+    found = {}
+    for terminal, shape in device.shapes.items():
+        reach = shape.sized(grow)
+        for name in ("TopMetal1", "TopMetal2"):
+            lead = reach & metal.flat[metal.metals[name]]
+            if not lead.is_empty():
+                found[terminal] = (name, lead)
+                break
+        else:
+            raise ExtractError(f"{terminal} of a {device.model} at "
+                               f"{_where(device.outline, metal.dbu)} meets no lead "
+                               "outside the marker")
+    return found
+
+
 def _convex(region: db.Region) -> list:
     pieces = []
     for polygon in region.each_merged():
@@ -391,12 +452,19 @@ def collect_nets(metal: Metal, devices: list, schematic: Schematic) -> dict:
     # Device terminals
     for device in devices:
         where = _where(device.outline, layout.dbu)
-        for terminal, cuts in contact_areas(layout, top, device).items():
+        if device.inductor:
+            contacts = lead_contacts(metal, device)
+        else:
+            contacts = {terminal: ("Metal1", cuts)
+                        for terminal, cuts in contact_areas(layout, top, device).items()}
+        for terminal, (layer_name, cuts) in contacts.items():
+            index = metal.metals[layer_name]
             owners = set()
             for polygon in cuts.each_merged():
-                found = metal.net_at("Metal1", polygon.bbox().center())
+                found = metal.net_at(layer_name, polygon.bbox().center())
                 if found is None:
-                    raise ExtractError(f"{terminal} of a {device.model} at {where} has no Metal1")
+                    raise ExtractError(f"{terminal} of a {device.model} at {where} "
+                                       f"has no {layer_name}")
                 net_for(found)
                 owners.add(found.cluster_id)
             if len(owners) != 1:
@@ -407,8 +475,8 @@ def collect_nets(metal: Metal, devices: list, schematic: Schematic) -> dict:
             deck_names[key].add(device.nets[terminal])
             net.groups.append(None)
             group = len(net.groups) - 1
-            for polygon in _convex(cuts & net.shapes[metal1]):
-                net.ports.append(Port(group, metal1, [polygon], polygon.bbox().center()))
+            for polygon in _convex(cuts & net.shapes[index]):
+                net.ports.append(Port(group, index, [polygon], polygon.bbox().center()))
             device.nodes[terminal] = (key, group)
 
     # Net names, labels first
@@ -459,6 +527,54 @@ def tap_nets(metal: Metal, devices: list, nets: dict) -> list:
 
 
 # --------------------------------------------------------------------------
+# Inductor windings
+# --------------------------------------------------------------------------
+
+def trace_inductors(layout: db.Layout, top: db.Cell, devices: list) -> dict:
+    """id(device) -> (its lumped model, deck terminal -> port name)."""
+    wanted = [device for device in devices if device.inductor]
+    if not wanted:
+        return {}
+    try:
+        traced = windings.trace(layout, top)
+    except (windings.WindingError, GdsError) as error:
+        raise ExtractError(f"windings: {_first_line(error)}") from None
+
+    dbu = layout.dbu
+    found = {}
+    for device in wanted:
+        where = _where(device.outline, dbu)
+        outline = device.outline.to_dtype(dbu)
+        owners = [item for item in traced
+                  if all(item.marker.bbox().enlarged(tech.grid(), tech.grid()).contains(corner)
+                         for corner in (outline.p1, outline.p2))]
+        if len(owners) != 1:
+            raise ExtractError(f"the {device.model} at {where} lies in "
+                               f"{len(owners)} traced markers")
+        item = owners[0]
+        if device.schematic_model != item.kind:
+            raise ExtractError(f"the deck finds a {device.schematic_model} at {where}, "
+                               f"the marker's label says {item.kind}")
+
+        # Each deck terminal is the port whose centre lies in its shape.
+        ports = {}
+        for terminal, shape in device.shapes.items():
+            box = shape.bbox().to_dtype(dbu).enlarged(tech.grid(), tech.grid())
+            inside = [name for name, (x, y) in item.ports.items()
+                      if box.contains(db.DPoint(x, y))]
+            if len(inside) != 1:
+                raise ExtractError(f"terminal {terminal} of the {device.model} at {where} "
+                                   f"holds {len(inside)} traced ports")
+            ports[terminal] = inside[0]
+        try:
+            model = lumped.lump(item.kind, item.windings)
+        except ValueError as error:
+            raise ExtractError(f"the {device.model} at {where}: {_first_line(error)}") from None
+        found[id(device)] = (model, ports)
+    return found
+
+
+# --------------------------------------------------------------------------
 # Device names
 # --------------------------------------------------------------------------
 
@@ -481,7 +597,7 @@ def name_devices(devices: list, nets: dict, schematic: Schematic) -> None:
     for device in devices:
         names = tuple(terminal_net(device, terminal, nets)
                       for terminal in TERMINALS[device.model.lower()])
-        found[(device.model.lower(), names, device.nx)].append(device)
+        found[(device.schematic_model, names, device.nx)].append(device)
 
     for key in sorted(set(wanted) | set(found)):
         model, names, nx = key
@@ -600,32 +716,6 @@ def resist(metal: Metal, technology: pex.RExtractorTech, net: Net) -> Network:
 # Capacitance
 # --------------------------------------------------------------------------
 
-class Dielectric:
-    """The ITF's dielectric layers as a function of height."""
-
-    def __init__(self):
-        self.layers = tech.stack().dielectrics
-
-    def gap(self, low: float, high: float) -> float:
-        """Sum of thickness over permittivity between two heights, um."""
-        total = 0.0
-        for layer in self.layers:
-            bottom = max(low, layer.height)
-            top = min(high, layer.height + layer.thickness)
-            if top > bottom:
-                total += (top - bottom) / layer.permittivity
-        summit = self.layers[-1].height + self.layers[-1].thickness
-        if high > summit:
-            total += (high - max(low, summit)) / self.layers[-1].permittivity
-        return total
-
-    def permittivity_at(self, height: float) -> float:
-        for layer in self.layers:
-            if layer.height <= height < layer.height + layer.thickness:
-                return layer.permittivity
-        return self.layers[-1].permittivity
-
-
 class Capacitors:
     """Capacitors between named nodes, each at the nearest node of its nets."""
 
@@ -652,7 +742,7 @@ class Capacitors:
 
 def capacitances(metal: Metal, nets: dict, capacitors: Capacitors) -> None:
     stack = tech.stack()
-    dielectric = Dielectric()
+    dielectric = DielectricStack()
     dbu = metal.dbu
     order = list(metal.metals.items())
     kept = list(nets.values())
@@ -755,19 +845,32 @@ def extract(cell: str, gds: Path, schematic_path: Path, work: Path) -> Result:
     # Device lines
     by_name = {net.name: net for net in nets.values()}
     order = {call.name: index for index, call in enumerate(schematic.calls)}
-    lines, substrates = [], set()
+    traced = trace_inductors(layout, top, devices)
+    lines, substrates, windings_c = [], set(), []
     for device in sorted(devices, key=lambda device: order[device.name]):
-        nodes = []
+        nodes = {}
         for terminal in TERMINALS[device.model.lower()]:
             if terminal in device.nodes:
                 key, group = device.nodes[terminal]
-                nodes.append(nets[key].groups[group])
+                nodes[terminal] = nets[key].groups[group]
                 continue
             node = by_name[terminal_net(device, terminal, nets)].main_node()
-            nodes.append(node)
-            if terminal == "S":
+            nodes[terminal] = node
+            if terminal in SUBSTRATE_TERMINALS:
                 substrates.add(node)
-        lines.append(f"{device.name} {' '.join(nodes)} {device.model} Nx={device.nx}")
+        listed = " ".join(nodes.values())
+        if not device.inductor:
+            lines.append(f"{device.name} {listed} {device.model} Nx={device.nx}")
+            continue
+        model, ports = traced[id(device)]
+        settings = [f"{name}={lumped.spice_number(device.sizes[name] * 1e-6)}"
+                    for name in ("w", "s", "d")]
+        settings.append(f"nr_r={int(round(device.sizes['nr_r']))}")
+        settings += [f"{name}={lumped.spice_number(value)}"
+                     for name, value in model.parameters.items()]
+        lines.append(f"{device.name} {listed} {device.schematic_model} {' '.join(settings)}")
+        port_nodes = {port: nodes[terminal] for terminal, port in ports.items()}
+        windings_c.append((model, port_nodes))
     if len(substrates) > 1:
         raise ExtractError(f"devices sit on substrates {' '.join(sorted(substrates))}")
 
@@ -781,9 +884,15 @@ def extract(cell: str, gds: Path, schematic_path: Path, work: Path) -> Result:
         substrate = "0"
     substrate_net = next((net.name for net in nets.values() if substrate in net.groups), None)
 
-    # Capacitance
+    # Capacitance, wires and then windings
     capacitors = Capacitors(anchors, substrate, substrate_net)
     capacitances(metal, nets, capacitors)
+    for model, port_nodes in windings_c:
+        port_nodes[lumped.SUBSTRATE] = substrate
+        for (first, second), farads in model.capacitors.items():
+            key = tuple(sorted((port_nodes[first], port_nodes[second])))
+            if key[0] != key[1]:
+                capacitors.farads[key] += farads
 
     # Text
     for number, ((start, end), ohms) in enumerate(sorted(resistors.items()), 1):

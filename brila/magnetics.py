@@ -17,7 +17,7 @@ import klayout.db as db
 import numpy
 
 from brila import tech
-from brila.extract import EPSILON_0, FRINGE_FACTOR, FRINGE_POWER, Dielectric
+from brila.tech import EPSILON_0, FRINGE_FACTOR, FRINGE_POWER, DielectricStack
 
 MU_0                  = 4e-7 * math.pi      # H/m
 HENRY_PER_UM          = MU_0 / (4 * math.pi) * 1e-6
@@ -30,6 +30,7 @@ QUADRATURE_GRADING    = 3                   # node crowding towards the closest 
 PARALLEL_LIMIT        = 1e-12               # 1 - |cos| below which filaments are parallel
 PERPENDICULAR_LIMIT   = 1e-12               # |cos| below which filaments are perpendicular
 CONTACT_DISTANCE      = 1e-9                # um
+SHARED_DISTANCE       = 1e-3                # um, ends closer than this are one point
 PAIR_CHUNK            = 20000               # filament pairs per quadrature pass
 
 # Linear coefficients per K at 27 degC, SG13G2 Process Specification Rev. 1.2
@@ -276,12 +277,91 @@ def mutual_inductance(a: Segment, b: Segment) -> float:
 
 
 def mutual(winding_a, winding_b) -> float:
-    """Mutual inductance in H between two windings, signed by their directions."""
-    first = _filaments(_check_winding(winding_a))
-    second = _filaments(_check_winding(winding_b))
+    """Mutual inductance in H between two windings, signed by their directions.
+
+    A piece of conductor that both windings run through, such as the common
+    lead to LC, adds its partial self inductance, with the sign of the two
+    currents in it.
+    """
+    segments_a, segments_b = _split_shared(_check_winding(winding_a),
+                                           _check_winding(winding_b))
+    shared = 0.0
+    pairs = []
+    for row, a in enumerate(segments_a):
+        for column, b in enumerate(segments_b):
+            sense = _same_piece(a, b)
+            if sense:
+                shared += sense * self_inductance(a)
+            else:
+                pairs.append((row, column))
+    if not pairs:
+        return shared
+
+    first = _filaments(segments_a)
+    second = _filaments(segments_b)
     rows, columns = numpy.meshgrid(numpy.arange(len(first.lengths)),
                                    numpy.arange(len(second.lengths)), indexing="ij")
-    return float(_pairs(first, second, rows.ravel(), columns.ravel()).sum()) * HENRY_PER_UM
+    rows, columns = rows.ravel(), columns.ravel()
+    wanted = set(pairs)
+    keep = numpy.array([(int(first.owners[row]), int(second.owners[column])) in wanted
+                        for row, column in zip(rows, columns)])
+    total = _pairs(first, second, rows[keep], columns[keep]).sum()
+    return shared + float(total) * HENRY_PER_UM
+
+
+def _collinear(a: Segment, b: Segment) -> bool:
+    start_a, direction_a, _ = _check(a)
+    start_b, direction_b, span_b = _check(b)
+    if 1 - abs(float(direction_a @ direction_b)) > PARALLEL_LIMIT:
+        return False
+    for point in (start_b, start_b + span_b * direction_b):
+        if numpy.linalg.norm(numpy.cross(point - start_a, direction_a)) > SHARED_DISTANCE:
+            return False
+    return True
+
+
+def _split_at(segment: Segment, points) -> list:
+    """The segment cut at those of the points that lie strictly inside it."""
+    start, direction, span = _check(segment)
+    cuts = sorted({round(float((point - start) @ direction), 9) for point in points})
+    cuts = [cut for cut in cuts if SHARED_DISTANCE < cut < span - SHARED_DISTANCE]
+    if not cuts:
+        return [segment]
+    ends = [start] + [start + cut * direction for cut in cuts] + [start + span * direction]
+    return [Segment(tuple(float(value) for value in low), tuple(float(value) for value in high),
+                    segment.width, segment.thickness, segment.layer)
+            for low, high in zip(ends, ends[1:])]
+
+
+def _split_shared(first: list, second: list) -> tuple:
+    """Both windings cut where a collinear piece of one begins or ends in the other."""
+    def cut(segments, others):
+        found = []
+        for segment in segments:
+            points = []
+            for other in others:
+                if other.layer == segment.layer and _collinear(segment, other):
+                    start, direction, span = _check(other)
+                    points += [start, start + span * direction]
+            found += _split_at(segment, points)
+        return found
+
+    return cut(first, second), cut(second, first)
+
+
+def _same_piece(a: Segment, b: Segment) -> int:
+    """+1 or -1 where two segments cover the same piece of one layer, else 0."""
+    if a.layer != b.layer:
+        return 0
+    start_a, end_a = numpy.asarray(a.start, float), numpy.asarray(a.end, float)
+    start_b, end_b = numpy.asarray(b.start, float), numpy.asarray(b.end, float)
+    if max(numpy.linalg.norm(start_a - start_b), numpy.linalg.norm(end_a - end_b)) \
+            <= SHARED_DISTANCE:
+        return 1
+    if max(numpy.linalg.norm(start_a - end_b), numpy.linalg.norm(end_a - start_b)) \
+            <= SHARED_DISTANCE:
+        return -1
+    return 0
 
 
 def inductance(winding) -> float:
@@ -379,17 +459,22 @@ def _check_shapes(region, dbu: float) -> db.Region:
     return region.merged()
 
 
-def substrate_capacitance(region: db.Region, layer: str, dbu: float = 0.001) -> float:
+def substrate_capacitance(region: db.Region, layer: str, dbu: float = 0.001,
+                          exposed: db.Edges = None) -> float:
     """Plate and edge fringe in F to the substrate of shapes on one metal.
 
-    region holds the drawn shapes in database units of dbu um.
+    region holds the drawn shapes in database units of dbu um. Where exposed
+    is given, only the parts of the shapes' edges that lie on it fringe.
     """
     _check_metal(layer)
     shapes = _check_shapes(region, dbu)
     conductor = tech.stack().conductors[layer]
-    gap = Dielectric().gap(0.0, conductor.height)
+    gap = DielectricStack().gap(0.0, conductor.height)
     area = shapes.area() * dbu * dbu
-    edges = shapes.perimeter() * dbu
+    if exposed is None:
+        edges = shapes.perimeter() * dbu
+    else:
+        edges = (shapes.edges() & exposed).length() * dbu
     return (EPSILON_0 / gap * area
             + _fringe(conductor.thickness, conductor.height, gap) * edges)
 
@@ -414,7 +499,7 @@ def overlap_capacitance(lower_region: db.Region, lower_layer: str,
     if top <= bottom:
         raise ValueError(f"{upper_layer} does not lie above {lower_layer}")
 
-    gap = Dielectric().gap(bottom, top)
+    gap = DielectricStack().gap(bottom, top)
     overlap = (lower & upper).merged()
     area = overlap.area() * dbu * dbu
     upper_edges = overlap.edges().inside_part(lower).length() * dbu

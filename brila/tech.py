@@ -17,6 +17,10 @@ from pathlib import Path
 
 KIT = "ihp-sg13g2"
 
+EPSILON_0     = 8.8541878128e-18    # F/um
+FRINGE_FACTOR = 1.40                # one edge's fringe term, Sakurai and Tamaru
+FRINGE_POWER  = 0.222
+
 # Stack order of conductors and the cut layer above each
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
@@ -199,3 +203,33 @@ def stack() -> Stack:
         if name not in conductors:
             raise KitError(f"{path}: conductor {name} is missing")
     return Stack(conductors, dielectrics, cuts)
+
+
+# --------------------------------------------------------------------------
+# Dielectric between heights
+# --------------------------------------------------------------------------
+
+class DielectricStack:
+    """The ITF's dielectric layers as a function of height."""
+
+    def __init__(self):
+        self.layers = stack().dielectrics
+
+    def gap(self, low: float, high: float) -> float:
+        """Sum of thickness over permittivity between two heights, um."""
+        total = 0.0
+        for layer in self.layers:
+            bottom = max(low, layer.height)
+            top = min(high, layer.height + layer.thickness)
+            if top > bottom:
+                total += (top - bottom) / layer.permittivity
+        summit = self.layers[-1].height + self.layers[-1].thickness
+        if high > summit:
+            total += (high - max(low, summit)) / self.layers[-1].permittivity
+        return total
+
+    def permittivity_at(self, height: float) -> float:
+        for layer in self.layers:
+            if layer.height <= height < layer.height + layer.thickness:
+                return layer.permittivity
+        return self.layers[-1].permittivity

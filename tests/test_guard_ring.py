@@ -77,3 +77,32 @@ def test_kit_deck_finds_no_device_in_the_ring(ring, tmp_path):
     lines = [line for line in extracted.read_text().splitlines()
              if line.strip() and not line.startswith("*")]
     assert not [line for line in lines if line[0].upper() in "QXRCMD"]
+
+
+# --------------------------------------------------------------------------
+# Opening for a ring around an inductor
+# --------------------------------------------------------------------------
+
+def _drawn(opening):
+    from brila import pcell, route
+    layout = pcell.new_layout()
+    cell = layout.create_cell("ring")
+    drawing = route.Drawing(layout, cell)
+    guard_ring.draw(drawing, db.DBox(0, 0, 40, 30), opening=opening)
+    metal = db.Region(cell.begin_shapes_rec(drawing.index("Metal1"))).merged()
+    return metal
+
+
+def test_opening_leaves_no_closed_loop():
+    closed = _drawn(0.0)
+    opened = _drawn(2.0)
+    assert sum(1 for polygon in closed.each() if polygon.holes() == 1) == 1
+    assert sum(1 for polygon in opened.each() if polygon.holes() > 0) == 0
+    assert opened.count() == 1
+
+
+def test_opening_just_below_its_minimum_fails():
+    low = guard_ring.minimum_opening()
+    _drawn(low)
+    with pytest.raises(ValueError, match="opening must be"):
+        _drawn(round(low - 0.01, 2))

@@ -46,25 +46,52 @@ def check(inner_width: float, inner_height: float, width: float) -> None:
 # Drawing
 # --------------------------------------------------------------------------
 
-def draw(drawing: route.Drawing, inner: db.DBox, width: float = WIDTH) -> db.DBox:
-    """Draw the ring around `inner` and return its outer box."""
+def draw(drawing: route.Drawing, inner: db.DBox, width: float = WIDTH,
+         opening: float = 0.0) -> db.DBox:
+    """Draw the ring around `inner` and return its outer box.
+
+    An opening cuts the top side at its middle, for a ring around an
+    inductor, where a closed ring would be a shorted turn.
+    """
     check(inner.width(), inner.height(), width)
+    if opening and not minimum_opening() <= opening <= inner.width() / 2:
+        raise ValueError(f"opening must be from {minimum_opening()} to "
+                         f"{inner.width() / 2} um, got {opening}")
     outer = inner.enlarged(width, width)
-    ring = _ring(drawing.layout, outer, inner)
+    implant = tech.rule("pSD_c")
+    middle = inner.center().x
+    slot = db.DBox(middle - opening / 2, inner.top - implant - 1,
+                   middle + opening / 2, outer.top + implant + 1)
+    ring = _ring(drawing.layout, outer, inner) - _slot(drawing.layout, slot, opening)
     drawing.region("Activ", ring)
     drawing.region("Metal1", ring)
-    implant = tech.rule("pSD_c")
     drawing.region("pSD", _ring(drawing.layout, outer.enlarged(implant, implant),
-                                inner.enlarged(-implant, -implant)))
+                                inner.enlarged(-implant, -implant))
+                   - _slot(drawing.layout, slot.enlarged(-implant, 0), opening))
 
-    # Contacts, one array per side
+    # Contacts, one array per side, two on a cut top side
     rule = route.contact_rule()
     gap = rule.space
     drawing.cuts(rule, db.DBox(outer.left, outer.bottom, outer.right, inner.bottom))
-    drawing.cuts(rule, db.DBox(outer.left, inner.top, outer.right, outer.top))
+    if opening:
+        drawing.cuts(rule, db.DBox(outer.left, inner.top, slot.left, outer.top))
+        drawing.cuts(rule, db.DBox(slot.right, inner.top, outer.right, outer.top))
+    else:
+        drawing.cuts(rule, db.DBox(outer.left, inner.top, outer.right, outer.top))
     drawing.cuts(rule, db.DBox(outer.left, inner.bottom + gap, inner.left, inner.top - gap))
     drawing.cuts(rule, db.DBox(inner.right, inner.bottom + gap, outer.right, inner.top - gap))
     return outer
+
+
+def minimum_opening() -> float:
+    """Narrowest cut that keeps Activ, Metal1 and pSD spacing."""
+    implant = tech.rule("pSD_c")
+    return round(max(tech.rule("Act_b"), tech.rule("M1_b"),
+                     tech.rule("pSD_b") + 2 * implant), 6)
+
+
+def _slot(layout: db.Layout, slot: db.DBox, opening: float) -> db.Region:
+    return db.Region(slot.to_itype(layout.dbu)) if opening else db.Region()
 
 
 def label(drawing: route.Drawing, inner: db.DBox, width: float = WIDTH) -> None:

@@ -1,0 +1,440 @@
+# ==========================================================================
+# test_windings.py  winding centre lines traced from inductor polygons
+# ==========================================================================
+import functools
+import math
+
+import klayout.db as db
+import pytest
+
+from brila import pcell, tech, windings
+from brila.windings import WindingError, centre_line
+from cases import windings_garbled, windings_layouts as layouts
+from tolerance import assert_held
+
+SPACE     = 2.1             # kit default s, um
+STEP      = 0.01            # the kit widens each turn's pitch by one 10 nm step
+BASE      = 30.0            # kit: outer turn's bottom edge above the marker's edge, um
+TAN       = math.tan(math.radians(22.5))
+TIGHT     = 0.005           # estimate against trace, where the estimate holds every term
+LOOSE     = 0.02            # three-turn inductor3, see test_kit_length_against_octagons
+MIRROR    = 0.01
+
+# kind, w, nr_r, d; each d lies above the kit's minimum for its w and nr_r
+KIT = [
+    ("inductor2", 2, 1, 20),
+    ("inductor2", 2, 2, 30),
+    ("inductor2", 2, 3, 50),
+    ("inductor2", 5, 1, 35),
+    ("inductor2", 5, 2, 55),
+    ("inductor2", 5, 3, 90),
+    ("inductor3", 2, 2, 30),
+    ("inductor3", 2, 3, 50),
+]
+INDUCTOR3 = [case for case in KIT if case[0] == "inductor3"]
+
+
+def _name(case):
+    kind, w, nr, d = case
+    return f"{kind}-w{w}-nr{nr}"
+
+
+@functools.lru_cache(maxsize=None)
+def _kit(kind, w, nr, d):
+    layout = pcell.new_layout()
+    cell = pcell.pcell(layout, kind, {"w": f"{w}u", "s": f"{SPACE}u", "d": f"{d}u", "nr_r": nr})
+    return layout, cell
+
+
+@functools.lru_cache(maxsize=None)
+def _device(kind, w, nr, d):
+    devices = windings.trace(*_kit(kind, w, nr, d))
+    assert len(devices) == 1
+    return devices[0]
+
+
+def _pins(layout, cell) -> dict:
+    """Pin centres by label, read straight from IND.pin and IND.text."""
+    pins = db.Region(cell.begin_shapes_rec(layout.find_layer(*tech.layer("IND.pin"))))
+    texts = db.Texts(cell.begin_shapes_rec(layout.find_layer(*tech.layer("IND.text"))))
+    found = {}
+    for text in texts.each():
+        for pin in pins.each():
+            if pin.inside(db.Point(text.x, text.y)):
+                centre = pin.bbox().center()
+                found[text.string] = (centre.x * layout.dbu, centre.y * layout.dbu)
+    return found
+
+
+def _length(segments) -> float:
+    return sum(math.dist(segment.start, segment.end) for segment in segments)
+
+
+def _close(a, b, limit=1e-6) -> bool:
+    return math.dist(a[:2], b[:2]) <= limit
+
+
+# --------------------------------------------------------------------------
+# Kit PCells
+# --------------------------------------------------------------------------
+
+def _estimate(kind, w, nr, d, lead_x) -> float:
+    """Centre-line length of one winding from octagon perimeters.
+
+    Turn k's centre line is a regular octagon of flat-to-flat d + w + 2k
+    pitches. The leads run up from the marker's edge to the inner turn's
+    bottom bar and skip the stretch of it between them, and each 45 degree
+    crossover adds pitch (sqrt 2 - 1) to each conductor through it.
+    """
+    pitch = w + SPACE + STEP
+    perimeters = [8 * TAN * (d + w + 2 * k * pitch) for k in range(nr)]
+    lead = BASE + nr * w + (nr - 1) * SPACE - w / 2
+    jog = pitch * TAN
+    if kind == "inductor2":
+        return sum(perimeters) + 2 * (lead - lead_x) + 2 * (nr - 1) * jog
+
+    # Each half of the centre-tapped coil takes half of each connected turn,
+    # then the tap. The kit's three-turn inductor3 connects only turns 0 and
+    # 1; its outer turn hangs from the centre bar (see the test below) and
+    # its middle turn drops to the bar on a 45 degree jog.
+    halves = (perimeters[0] + perimeters[1]) / 2
+    drop = (w + SPACE) * math.sqrt(2) if nr == 3 else 0.0
+    return lead - lead_x + halves + jog + drop + BASE + w / 2
+
+
+@pytest.mark.parametrize("case", KIT, ids=_name)
+def test_kit_length_against_octagons(case):
+    kind, w, nr, d = case
+    device = _device(*case)
+    lead_x = abs(_pins(*_kit(*case))["LA"][0])
+    for role, segments in device.windings.items():
+        # The three-turn inductor3's primary runs its underpass out to a via
+        # array 1 um past the end of the centre bar and back, which the
+        # estimate leaves out.
+        tolerance = LOOSE if (kind, nr, role) == ("inductor3", 3, "primary") else TIGHT
+        assert_held(_length(segments), _estimate(kind, w, nr, d, lead_x), tolerance)
+
+
+@pytest.mark.parametrize("case", KIT, ids=_name)
+def test_kit_winding_runs_from_pin_to_pin(case):
+    device = _device(*case)
+    pins = _pins(*_kit(*case))
+    assert device.kind == case[0]
+    assert set(device.ports) == set(pins)
+    for name, centre in pins.items():
+        assert _close(device.ports[name], centre)
+
+    conductors = tech.stack().conductors
+    for role, (hot, cold) in windings.WINDINGS[case[0]].items():
+        segments = device.windings[role]
+        assert _close(segments[0].start, pins[hot])
+        assert _close(segments[-1].end, pins[cold])
+        for before, after in zip(segments, segments[1:]):
+            assert _close(before.end, after.start)
+        for segment in segments:
+            conductor = conductors[segment.layer]
+            assert segment.start[2] == segment.end[2]
+            assert segment.start[2] == pytest.approx(conductor.height + conductor.thickness / 2)
+            assert segment.thickness == conductor.thickness
+        # The leads are TopMetal1 w wide, except the one-turn inductor2's TopMetal2 leads.
+        lead_metal = "TopMetal2" if case[0] == "inductor2" and case[2] == 1 else "TopMetal1"
+        assert segments[0].layer == lead_metal
+        assert segments[0].width == pytest.approx(case[1], abs=1e-3)
+
+
+def test_two_placed_instances_are_two_devices():
+    layout, cell = _kit(*FAULTY)
+    top = layout.create_cell("two_coils")
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Trans.R90, 300000, 0)))
+    devices = windings.trace(layout, top)
+    assert len(devices) == 2
+    single = _length(_device(*FAULTY).windings["primary"])
+    for device in devices:
+        assert _length(device.windings["primary"]) == pytest.approx(single, abs=1e-3)
+    turned = max(devices, key=lambda device: device.ports["LA"][0])
+    assert _close(turned.ports["LA"], (300.0, -2.05))
+    assert _close(turned.windings["primary"][0].start, (300.0, -2.05))
+
+
+def test_kit_heights_by_hand():
+    """TopMetal1 mid-height 6.83 + 2.0/2 and TopMetal2 11.63 + 3.0/2, from the ITF stack."""
+    segments = _device("inductor2", 2, 2, 30).windings["primary"]
+    heights = {segment.layer: segment.start[2] for segment in segments}
+    assert heights["TopMetal1"] == pytest.approx(7.83, abs=1e-6)
+    assert heights["TopMetal2"] == pytest.approx(13.13, abs=1e-6)
+
+
+@pytest.mark.parametrize("case", INDUCTOR3, ids=_name)
+def test_kit_inductor3_halves_mirror(case):
+    device = _device(*case)
+    primary = _length(device.windings["primary"])
+    secondary = _length(device.windings["secondary"])
+    assert abs(primary / secondary - 1) <= MIRROR, (primary, secondary)
+
+
+def test_kit_three_turn_inductor3_outer_turn_is_off_both_paths():
+    """The kit's nr_r 3 inductor3 ties its outer turn's top ends to nothing."""
+    kind, w, nr, d = case = ("inductor3", 2, 3, 50)
+    pitch = w + SPACE + STEP
+    middle = (d + w) / 2 + pitch
+    outer = middle + pitch
+    layout, cell = _kit(*case)
+    drawn = db.Region(cell.begin_shapes_rec(layout.find_layer(*tech.layer("TopMetal2"))))
+    assert drawn.bbox().right * layout.dbu == pytest.approx(outer + w / 2, abs=0.02)
+    for segments in _device(*case).windings.values():
+        reach = max(abs(point[0]) for segment in segments
+                    for point in (segment.start, segment.end))
+        assert reach == pytest.approx(middle, abs=0.02)
+
+
+# --------------------------------------------------------------------------
+# Drawn spirals
+# --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("style", layouts.STYLES)
+def test_spiral_traces_back_to_its_centre_line(style):
+    layout, cell, top, underpass = layouts.spiral(style)
+    (device,) = windings.trace(layout, cell)
+    segments = device.windings["primary"]
+
+    # Inside the marker the lines start at y = 0.
+    drawn = layouts.line_length([(top[0][0], 0.0)] + top[1:]) + underpass[0][1]
+    assert_held(_length(segments), drawn, 1e-5)
+    assert _close(segments[0].start, (layouts.LEAD_X, 0.0))
+    assert _close(segments[-1].end, (layouts.TAP_X, 0.0))
+    for segment in segments:
+        assert segment.width == pytest.approx(layouts.WIDTH, abs=0.005)
+
+    # The metal changes at the via array's centre, the spiral's inner end.
+    change = [index for index, (before, after) in enumerate(zip(segments, segments[1:]))
+              if before.layer != after.layer]
+    assert len(change) == 1
+    assert _close(segments[change[0]].end, underpass[0], 0.005)
+    assert segments[change[0]].layer == "TopMetal2"
+    assert segments[change[0] + 1].layer == "TopMetal1"
+
+    # Every corner of the drawn line is a corner of the trace.
+    corners = {(round(segment.end[0], 2), round(segment.end[1], 2)) for segment in segments}
+    for point in top[1:]:
+        assert (round(point[0], 2), round(point[1], 2)) in corners
+
+
+def test_pin_off_the_lead_gets_a_lead_in():
+    shift = 1.0
+    layout, cell, top, underpass = layouts.spiral("path", pin_shift=shift)
+    (device,) = windings.trace(layout, cell)
+    segments = device.windings["primary"]
+    drawn = layouts.line_length([(top[0][0], 0.0)] + top[1:]) + underpass[0][1]
+    assert_held(_length(segments), drawn + shift, 1e-5)
+    assert _close(segments[0].start, (layouts.LEAD_X + shift, 0.0))
+    assert _close(segments[0].end, (layouts.LEAD_X, 0.0))
+    assert segments[0].layer == "TopMetal2"
+
+
+def test_metal5_bridge_under_the_spiral():
+    layout, cell, top, underpass = layouts.spiral("mitre", bridge=True)
+    (device,) = windings.trace(layout, cell)
+    segments = device.windings["primary"]
+    drawn = layouts.line_length([(top[0][0], 0.0)] + top[1:]) + underpass[0][1]
+    assert_held(_length(segments), drawn, 1e-5)
+    metals = [segment.layer for segment in segments]
+    changes = [metal for before, metal in zip(metals, metals[1:]) if metal != before]
+    assert changes == ["TopMetal1", "Metal5", "TopMetal1"]
+    bridge = [segment for segment in segments if segment.layer == "Metal5"]
+    high, low = layouts.BRIDGE_ENDS
+    assert _close(bridge[0].start, (layouts.TAP_X, high))
+    assert _close(bridge[-1].end, (layouts.TAP_X, low))
+    conductor = tech.stack().conductors["Metal5"]
+    assert bridge[0].start[2] == pytest.approx(conductor.height + conductor.thickness / 2)
+
+
+def test_bars_stopping_short_of_their_corner_meet_at_it():
+    """Square-cut bars 2 um wide overlap 0.2 um by 0.8 um, each short of the corner."""
+    metal = [("TopMetal2", db.DBox(9, -2, 11, 19.8)),
+             ("TopMetal2", db.DBox(10.8, 19, 30, 21)),
+             ("TopMetal2", db.DBox(29, -2, 31, 21))]
+    layout, cell = layouts.boxes(metal, {"LA": (10, 0), "LB": (30, 0)}, db.DBox(0, 0, 40, 40))
+    (device,) = windings.trace(layout, cell)
+    segments = device.windings["primary"]
+    corners = [segments[0].start] + [segment.end for segment in segments]
+    assert [(round(x, 6), round(y, 6)) for x, y, _ in corners] == \
+        [(10, 0), (10, 20), (30, 20), (30, 0)]
+
+
+def test_spiral_read_back_from_file(tmp_path):
+    layout, cell, top, underpass = layouts.spiral("mitre")
+    path = tmp_path / "spiral.gds"
+    layout.write(str(path))
+    (device,) = windings.trace_file(path)
+    (direct,) = windings.trace(layout, cell)
+    assert device.windings == direct.windings
+
+
+# --------------------------------------------------------------------------
+# Centre line of one shape
+# --------------------------------------------------------------------------
+
+def test_bar_runs_along_its_longer_side():
+    (piece,) = centre_line([(0, 0), (0, 2), (2.1, 2), (2.1, 0)])
+    assert {piece[0], piece[1]} == {(0.0, 1.0), (2.1, 1.0)}
+    assert piece[2] == pytest.approx(2.0)
+    (piece,) = centre_line([(0, 0), (0, 2.1), (2, 2.1), (2, 0)])
+    assert {piece[0], piece[1]} == {(1.0, 0.0), (1.0, 2.1)}
+    assert piece[2] == pytest.approx(2.0)
+
+
+def test_square_is_refused():
+    with pytest.raises(WindingError, match="chain"):
+        centre_line([(0, 0), (0, 2), (2, 2), (2, 0)], "square")
+
+
+def test_square_corner_meets_on_the_centre_line():
+    chain = centre_line([(0, 0), (0, 2), (8, 2), (8, 10), (10, 10), (10, 0)])
+    ends = [chain[0][0], chain[0][1], chain[1][1]]
+    assert sorted(ends) == sorted([(0.0, 1.0), (9.0, 1.0), (9.0, 10.0)])
+    assert chain[0][1] == chain[1][0]
+
+
+@pytest.mark.parametrize("mirror", (1, -1))
+def test_u_takes_the_nearest_facing_edge(mirror):
+    """Each arm's outer edge faces its own inner edge 2 um off and the far arm 12 um off."""
+    hull = [(0, 0), (0, 10), (2, 10), (2, 2), (10, 2), (10, 10), (12, 10), (12, 0)]
+    chain = centre_line([(mirror * x, y) for x, y in hull])
+    assert len(chain) == 3
+    assert all(piece[2] == pytest.approx(2.0) for piece in chain)
+    points = {point for piece in chain for point in piece[:2]}
+    assert points == {(mirror * 1.0, 10.0), (mirror * 1.0, 1.0),
+                      (mirror * 11.0, 1.0), (mirror * 11.0, 10.0)}
+
+
+def test_crossover_keeps_its_short_flat_ends():
+    """The kit's TopMetal2 jog: flat ends 0.89 and 1.72 um long on a 2 um strip."""
+    hull = [(-3.35, 61.94), (-3.35, 63.94), (-2.46, 63.94), (1.66, 68.06), (3.35, 68.06),
+            (3.35, 66.06), (2.49, 66.06), (-1.63, 61.94)]
+    chain = centre_line(hull)
+    assert len(chain) == 3
+    ends = {chain[0][0], chain[-1][1]}
+    assert {(round(x, 3), round(y, 3)) for x, y in ends} == {(-3.35, 62.94), (3.35, 67.06)}
+
+
+def test_short_side_between_corners_is_bridged():
+    """A one-turn square ring with its lead: the lower left side has no pair
+    of edges, and its end must not jump the gap in the ring to the right."""
+    hull = [(-6.05, -26.055), (-6.05, -11.055), (-11.055, -11.055), (-11.055, 11.055),
+            (11.055, 11.055), (11.055, -11.055), (1.05, -11.055), (1.05, -6.055),
+            (6.055, -6.055), (6.055, 6.055), (-6.055, 6.055), (-6.055, -6.055),
+            (-1.05, -6.055), (-1.05, -26.055)]
+    chain = centre_line(hull)
+    corners = [chain[0][0]] + [piece[1] for piece in chain]
+    if corners[0][1] > corners[-1][1]:
+        corners.reverse()
+    expected = [(-3.55, -26.055), (-3.55, -8.555), (-8.555, -8.555), (-8.555, 8.555),
+                (8.555, 8.555), (8.555, -8.555), (1.05, -8.555)]
+    assert [(round(x, 3), round(y, 3)) for x, y in corners] == expected
+
+
+def test_end_cap_facing_across_the_hole_is_no_side():
+    """The inner end's cap faces the outer turn 31.9 um away across the hole."""
+    line = [(29.94, 12.40), (29.94, -12.40), (12.40, -29.94), (-12.40, -29.94),
+            (-29.94, -12.40), (-29.94, 12.40), (-12.40, 29.94), (12.40, 29.94),
+            (21.84, 9.05), (21.84, -9.05), (17.15, -13.74), (1.05, -13.74)]
+    hull = db.DPath([db.DPoint(*point) for point in line], 6.0).polygon()
+    chain = centre_line([(point.x, point.y) for point in hull.each_point_hull()])
+    assert sum(math.dist(a, b) for a, b, _ in chain) == \
+        pytest.approx(layouts.line_length(line), abs=1e-6)
+
+
+def test_branching_shape_is_refused():
+    tee = [(0, 0), (0, 2), (9, 2), (9, 10), (11, 10), (11, 2), (20, 2), (20, 0)]
+    with pytest.raises(WindingError, match="branches|chain"):
+        centre_line(tee, "tee")
+
+
+def test_shape_with_hole_is_refused():
+    layout, cell, _, _ = layouts.spiral("mitre")
+    ring = db.DPolygon(db.DBox(20, 20, 30, 30))
+    ring.insert_hole(db.DBox(22, 22, 28, 28))
+    cell.shapes(layout.layer(*tech.layer("TopMetal2"))).insert(ring)
+    with pytest.raises(WindingError, match="hole"):
+        windings.trace(layout, cell)
+
+
+# --------------------------------------------------------------------------
+# Faults
+# --------------------------------------------------------------------------
+
+FAULTY = ("inductor2", 2, 2, 30)
+
+
+@pytest.fixture
+def flat():
+    """A flat copy of the two-turn inductor2 and its outer turn's right side (x, y)."""
+    layout, cell = layouts.flat_copy(*_kit(*FAULTY))
+    kind, w, nr, d = FAULTY
+    side_x = (d + w) / 2 + (w + SPACE + STEP)
+    marker = db.Region(cell.begin_shapes_rec(layout.find_layer(*tech.layer("IND"))))
+    side_y = marker.bbox().center().y * layout.dbu
+    return layout, cell, side_x, side_y
+
+
+def test_flat_copy_traces_as_the_pcell(flat):
+    layout, cell, _, _ = flat
+    (device,) = windings.trace(layout, cell)
+    assert device.windings == _device(*FAULTY).windings
+
+
+@pytest.mark.parametrize("gap", (0.5, 0.005))
+def test_gap_opens_the_winding(flat, gap):
+    layout, cell, x, y = flat
+    cut = db.DBox(x - 2, y - gap / 2, x + 2, y + gap / 2)
+    assert layouts.cut_across(layout, cell, "TopMetal2", cut) == 1
+    with pytest.raises(WindingError, match="open"):
+        windings.trace(layout, cell)
+
+
+def test_bridge_between_turns_is_a_short(flat):
+    layout, cell, x, y = flat
+    inner = x - (2 + SPACE + STEP)
+    layouts.add_box(layout, cell, "TopMetal2", db.DBox(inner, y - 1, x, y + 1))
+    with pytest.raises(WindingError, match="more than one path"):
+        windings.trace(layout, cell)
+
+
+def test_missing_port_label(flat):
+    layout, cell, _, _ = flat
+    assert layouts.relabel(layout, cell, "IND.text", "LB") == 1
+    with pytest.raises(WindingError, match="no IND.pin labelled LB"):
+        windings.trace(layout, cell)
+
+
+def test_duplicated_port_label(flat):
+    layout, cell, _, _ = flat
+    assert layouts.relabel(layout, cell, "IND.text", "LB", "LA") == 1
+    with pytest.raises(WindingError, match="LA is on 2 pins"):
+        windings.trace(layout, cell)
+
+
+def test_marker_without_device_label(flat):
+    layout, cell, _, _ = flat
+    assert layouts.relabel(layout, cell, "TEXT", "inductor2") == 1
+    with pytest.raises(WindingError, match="no TEXT label"):
+        windings.trace(layout, cell)
+
+
+def test_cell_without_marker(flat):
+    layout, cell, _, _ = flat
+    cell.shapes(layout.layer(*tech.layer("IND"))).clear()
+    with pytest.raises(WindingError, match="no IND.drawing marker"):
+        windings.trace(layout, cell)
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(WindingError, match="does not exist"):
+        windings.trace_file(tmp_path / "absent.gds")
+
+
+def test_garbled_file():
+    windings_garbled.TARGET.write_bytes(windings_garbled.garbled())
+    with pytest.raises(WindingError, match="cannot be read"):
+        windings.trace_file(windings_garbled.TARGET)
