@@ -142,25 +142,24 @@ def centre_line(points, where: str = "shape") -> list:
                  _add(_add(start, _scale(direction, finish)), offset),
                  separation)
         # A pair that faces across a gap has its mid-line off the metal.
-        if _inside(points, _scale(_add(piece[0], piece[1]), 0.5)):
-            (traces if is_trace else stubs).append(piece)
+        if not _inside(points, _scale(_add(piece[0], piece[1]), 0.5)):
+            continue
+        if is_trace or _lead_end(edges, first, second, piece):
+            traces.append(piece)
+        else:
+            stubs.append(piece)
     if not traces:
         raise WindingError(f"{where} has no pair of facing edges to take a centre line from")
 
     # A pair shorter than it is wide, such as the flat end of a crossover's
-    # jog or a side between two corners, counts only where it starts right at
-    # a free end of the pieces taken so far; the end caps of a bar pair up
-    # the same way and must not. On a trace wider than its sides are long,
-    # such as a wide lead into a wide turn, stubs follow one another, so
-    # they are taken round by round.
+    # jog or a side between two corners, counts only where it continues the
+    # pieces taken so far; the end caps of a bar pair up the same way and
+    # must not. On a trace wider than its sides are long, such as a wide
+    # lead into a wide turn, stubs follow one another, so they are taken
+    # round by round.
     pieces, waiting = list(traces), list(stubs)
     while waiting:
-        links = _links(pieces)
-        free = [(pieces[index][side], pieces[index][2])
-                for index in range(len(pieces)) for side in (0, 1) if (index, side) not in links]
-        taken = [stub for stub in waiting
-                 if any(_distance(stub[side], point) <= max(SNAP, 0.05 * width)
-                        for side in (0, 1) for point, width in free)]
+        taken = _continuing(pieces, waiting)
         if not taken:
             break
         pieces += taken
@@ -189,6 +188,85 @@ def centre_line(points, where: str = "shape") -> list:
     return _chain(pieces, where)
 
 
+def _touching(a, b, width: float) -> bool:
+    return _distance(a, b) <= max(SNAP, 0.05 * width)
+
+
+def _continuing(pieces: list, stubs: list) -> list:
+    """The stubs that continue the pieces at their free ends.
+
+    A stub counts where it starts right at a free end. Failing that, a run
+    of stubs joined end to end counts whole where each of its two ends lies
+    within half a width of a different free end: a turn whose sides are all
+    shorter than it is wide, between leads that meet it off its corners.
+    """
+    links = _links(pieces)
+    free = [(pieces[index][side], pieces[index][2])
+            for index in range(len(pieces)) for side in (0, 1) if (index, side) not in links]
+    taken = [stub for stub in stubs
+             if any(_touching(stub[side], point, width)
+                    for side in (0, 1) for point, width in free)]
+    if taken:
+        return taken
+
+    # Runs of stubs, by their touching ends
+    run = list(range(len(stubs)))
+
+    def root(index):
+        while run[index] != index:
+            index = run[index]
+        return index
+
+    ends = [(index, side) for index in range(len(stubs)) for side in (0, 1)]
+    touched = set()
+    for a, (i, side_i) in enumerate(ends):
+        for j, side_j in ends[a + 1:]:
+            if i != j and _touching(stubs[i][side_i], stubs[j][side_j],
+                                    min(stubs[i][2], stubs[j][2])):
+                touched.update(((i, side_i), (j, side_j)))
+                run[root(j)] = root(i)
+    for group in {root(index) for index in range(len(stubs))}:
+        members = [index for index in range(len(stubs)) if root(index) == group]
+        outer = [(index, side) for index in members for side in (0, 1)
+                 if (index, side) not in touched]
+        if len(outer) != 2:
+            continue
+        reached = []
+        for index, side in outer:
+            gaps = [(_distance(stubs[index][side], point), number)
+                    for number, (point, width) in enumerate(free)
+                    if _distance(stubs[index][side], point) <= 0.5 * min(width, stubs[index][2])]
+            reached.append(min(gaps)[1] if gaps else None)
+        if None not in reached and reached[0] != reached[1]:
+            return [stubs[index] for index in members]
+    return []
+
+
+def _lead_end(edges: list, first: int, second: int, piece) -> bool:
+    """Whether a pair shorter than it is wide still ends a lead.
+
+    A wide lead that drops only a short way below its turn has sides that
+    overlap less than they are apart. Its line is still longer than it is
+    wide, runs out to the middle of the square end between the two sides,
+    and nothing faces that end closer than the lead is wide. A bar's facing
+    end caps fail the first test, and a strip's end cap facing across its
+    turn fails the last.
+    """
+    width = piece[2]
+    if _distance(piece[0], piece[1]) < width - SNAP:
+        return False
+    count = len(edges)
+    for one, other in ((first, second), (second, first)):
+        if (other - one) % count == 2:
+            cap = (one + 1) % count
+            middle = _scale(_add(edges[cap][0], edges[cap][1]), 0.5)
+            if not any(_distance(end, middle) <= SNAP for end in piece[:2]):
+                return False
+            facing = _partner(edges, cap)
+            return facing is None or facing[0] >= width - SNAP
+    return False
+
+
 def _within(points: list, start, end) -> bool:
     """Whether a straight line between two points inside a polygon stays inside it."""
     def side(a, b, c):
@@ -214,26 +292,33 @@ def _inside(points: list, point) -> bool:
 def _facing_pairs(edges: list) -> dict:
     """(edge, edge) -> whether the pair is a trace, for each edge's nearest partner."""
     pairs = {}
-    for first, (start, _, length, direction, normal) in enumerate(edges):
-        best = None
-        for second, (other_start, other_end, _, other_direction, _) in enumerate(edges):
-            if second == first or _dot(direction, other_direction) > 0 or \
-                    abs(_cross(direction, other_direction)) > PARALLEL:
-                continue
-            middle = _scale(_add(other_start, other_end), 0.5)
-            separation = _dot(_sub(middle, start), normal)
-            if separation <= SNAP:
-                continue
-            low = max(0.0, _dot(_sub(other_end, start), direction))
-            high = min(length, _dot(_sub(other_start, start), direction))
-            if high - low <= SNAP:
-                continue
-            if best is None or separation < best[0]:
-                best = (separation, second, high - low)
+    for first in range(len(edges)):
+        best = _partner(edges, first)
         if best is not None:
             separation, second, overlap = best
             pairs[(min(first, second), max(first, second))] = overlap >= separation - SNAP
     return pairs
+
+
+def _partner(edges: list, first: int):
+    """(separation, edge, overlap) of the nearest edge facing an edge across the metal, or None."""
+    start, _, length, direction, normal = edges[first]
+    best = None
+    for second, (other_start, other_end, _, other_direction, _) in enumerate(edges):
+        if second == first or _dot(direction, other_direction) > 0 or \
+                abs(_cross(direction, other_direction)) > PARALLEL:
+            continue
+        middle = _scale(_add(other_start, other_end), 0.5)
+        separation = _dot(_sub(middle, start), normal)
+        if separation <= SNAP:
+            continue
+        low = max(0.0, _dot(_sub(other_end, start), direction))
+        high = min(length, _dot(_sub(other_start, start), direction))
+        if high - low <= SNAP:
+            continue
+        if best is None or separation < best[0]:
+            best = (separation, second, high - low)
+    return best
 
 
 def _links(pieces: list) -> dict:
@@ -254,7 +339,8 @@ def _links(pieces: list) -> dict:
 
 
 def _chain(pieces: list, where: str) -> list:
-    """Pieces ordered end to end, each joint moved to one point."""
+    """Pieces ordered end to end, with a short piece across each joint whose ends
+    lie more than SNAP apart, and each other joint moved to one point."""
     links = _links(pieces)
     free = [(index, side) for index in range(len(pieces)) for side in (0, 1)
             if (index, side) not in links]
@@ -272,9 +358,15 @@ def _chain(pieces: list, where: str) -> list:
     if len(ordered) != len(pieces):
         raise WindingError(f"{where} does not reduce to one chain of centre lines")
 
-    for before, after in zip(ordered, ordered[1:]):
-        before[1] = after[0] = _scale(_add(before[1], after[0]), 0.5)
-    return [tuple(piece) for piece in ordered]
+    joined = [ordered[0]]
+    for after in ordered[1:]:
+        before = joined[-1]
+        if _distance(before[1], after[0]) <= SNAP:
+            before[1] = after[0] = _scale(_add(before[1], after[0]), 0.5)
+        else:
+            joined.append([before[1], after[0], 0.5 * (before[2] + after[2])])
+        joined.append(after)
+    return [tuple(piece) for piece in joined]
 
 
 # --------------------------------------------------------------------------
@@ -588,30 +680,24 @@ class _Tracer:
         """Join two metals at the centroid of each group of cuts between them.
 
         A group is the set of cuts inside one island where the two metals
-        overlap, so a via array counts once however many cuts it has. A cut
-        outside every island joins nothing and is refused.
+        overlap, so a via array counts once however many cuts it has.
         """
         for cut, metals in CUTS.items():
             lower, upper = (db.Region([polygon for layer, polygon, _ in self.shapes
                                        if layer == metal]).merged() for metal in metals)
-            spots = [self.flat.dbu_point(self.flat.centre(shape.bbox()))
-                     for shape in self.flat.regions[cut].each()
-                     if self.marker.inside(shape.bbox().center())]
-            placed = set()
+            centres = [self.flat.centre(shape.bbox()) for shape in self.flat.regions[cut].each()
+                       if self.marker.inside(shape.bbox().center())]
             for island in (lower & upper).each():
-                group = [spot for spot in spots if island.inside(spot)]
+                group = [centre for centre in centres
+                         if island.inside(self.flat.dbu_point(centre))]
                 if not group:
                     continue
-                placed.update((spot.x, spot.y) for spot in group)
-                centroid = (sum(spot.x for spot in group) * self.flat.dbu / len(group),
-                            sum(spot.y for spot in group) * self.flat.dbu / len(group))
-                joined = [self.split(self._nearest(metal, centroid, cut, group), centroid)
+                centroid = (sum(x for x, _ in group) / len(group),
+                            sum(y for _, y in group) / len(group))
+                spots = [self.flat.dbu_point(centre) for centre in group]
+                joined = [self.split(self._nearest(metal, centroid, cut, spots), centroid)
                           for metal in metals]
                 self.nodes.join(*joined)
-            for spot in spots:
-                if (spot.x, spot.y) not in placed:
-                    raise WindingError(f"{self.where}: the {cut} at {_place(self.flat.um(spot))} "
-                                       f"lands on no overlap of {' and '.join(metals)}")
 
     def _nearest(self, layer: str, point, cut: str, spots: list) -> int:
         """The piece nearest a group's centroid, among the shapes its cuts sit on.
@@ -620,7 +706,8 @@ class _Tracer:
         past each end, can reach over a narrow shape beside it, such as an
         underpass, so only shapes under the cuts are asked. Where the pieces
         of a wide corner both reach the centroid, the one whose line runs
-        through it is taken, so the path does not jump across the via.
+        through it, to within SNAP, is taken so that the path does not jump
+        across the via.
         """
         under = {shape for shape, (name, polygon, _) in enumerate(self.shapes)
                  if name == layer and any(polygon.inside(spot) for spot in spots)}

@@ -11,7 +11,7 @@ Brila design review findings
 ========
 
 This table follows the findings of the two reviews of the plan. The first
-review gave R1 to R9. The second review gave three cases, S1 to S3, which
+review gave R1 to R9, and a later probe R10. The second review gave three cases, S1 to S3, which
 concern parts that are not drawn yet and were checked only with closed-form
 estimates, not by simulation. Each row names the fix taken into the design, or the reason
 for none, and the test or run that covers it. Where the part does not exist
@@ -37,15 +37,24 @@ below.
        recognised by the kit deck, and the deck orders terminals by x.
      - blocker
      - The transformer generator draws to the deck's recognition rules,
-       with LC between LA and LB in x.
-     - Not built yet. The transformer rows stay on ``signoff/pending``.
+       with LC between LA and LB in x, and sets the sense by TopMetal1
+       jumpers inside the marker.
+     - ``tests/test_inductor_cells.py`` runs the kit deck on drawn
+       transformers and their reversed twins (one inductor3 each, the
+       same w, s, d, nr_r and the order LA LC LB), and signoff's lvs passes
+       on transformer_1to5, transformer_1to1, spiral_2n and spiral_6n.
    * - R2
      - The own extraction of a spiral holds under half of Magic's
        capacitance.
      - major
-     - The own extractor writes wiring capacitance as explicit C elements.
-     - ``signoff run signoff/primitives.toml`` pex on the four npn13G2 cells,
-       which use the own extraction. The spiral is not built yet.
+     - The own extractor writes wiring capacitance as explicit C elements,
+       and the winding capacitance of each inductor at its port nodes and
+       the substrate.
+     - ``signoff run signoff/primitives.toml`` pex on every cell, the two
+       spirals and two transformers included. Signoff takes the inductor
+       cells' own extraction without a comparison with Magic, which cannot
+       extract an inductor. ``tests/test_magnetics.py`` holds the plate
+       capacitance of a TopMetal2 plate to the parallel-plate hand value.
    * - R3
      - A plain replica base feed lets I_C1 follow beta.
      - major
@@ -81,10 +90,11 @@ below.
        near 4.
      - major
      - The sizing calls the transformer model on drawn candidates.
-     - Not covered yet. The first sizing of ``doc/tfd_study.rst`` takes
-       k = 0.53 as an input, because the lumped model of a drawn
-       transformer does not exist yet; the transformer rows stay on
-       ``signoff/pending``.
+     - ``python3 -m brila.design.transformers`` writes the table of drawn
+       candidates (``brila/design/transformer_candidates.csv``, section 8
+       of ``doc/primitives.rst``). Three of 540 meet L1, L2, k, Q and the
+       10 GHz resonance, all with L2 near 2.4 nH. The LNA's schematic still
+       takes k = 0.53 at L2 3.9 nH until its second operating point.
    * - R7
      - Scaling one resistor removes only a quarter of the bias.
      - major
@@ -105,6 +115,21 @@ below.
      - minor
      - No sample count is cut. Settling and windows are shortened instead.
      - The CI time of the first extracted LNA run.
+   * - R10
+     - At the weak feedback of the operating point, S11 does not catch a
+       flipped transformer or a halved primary.
+     - major
+     - The own model_match measurement holds the extracted l1, l2 and
+       signed k of every inductor to committed targets
+       (``brila/design/inductor_targets.toml``), which no layout step
+       rewrites.
+     - ``tests/test_inductor_extraction.py`` counts one mismatch for a
+       reversed secondary and one for a primary with fewer turns, each
+       against unchanged targets, and none on the four signed-off cells.
+       The faults transformer_reversed and primary_halved of
+       ``signoff/primitives.toml`` fail transformer_1to5_model_match.
+       ``tests/test_kit_inductors.py`` checks the sign of k against the
+       kit's inductor3. The LNA's own faults come with its layout.
 
 3. Second review
 ================
@@ -152,4 +177,11 @@ rule is written into the pending row of that part.
        metal's temperature coefficient referred to the ITF's temperature,
        and xfmr.q_primary is computed from the simulated subcircuit at
        each corner.
-     - Pending row ``primitives:spec:xfmr_q``.
+     - The R elements of ``spice/inductors.spice`` take tc1 from the
+       process specification's coefficients (TopMetal2 3800 ppm/K,
+       TopMetal1 3700 ppm/K at 27 degC), weighted by each winding's
+       resistance, and the own rows xfmr_1to5_q and xfmr_1to1_q read Q at
+       each corner of ``signoff run signoff/primitives.toml``. The LNA's
+       schematic still holds its windings at their 27 degC resistance
+       (``tcr1=0``), and with the coefficients it would give S21 of
+       11.77 dB at slow_hot.

@@ -1,11 +1,11 @@
 ..
    ==========================================================================
-   primitives.rst  datasheet of the npn13G2 and ring primitives
+   primitives.rst  datasheet of the brila primitives
    ==========================================================================
 
-=====================================
-Brila primitives: npn13G2 cells, ring
-=====================================
+===========================================================
+Brila primitives: npn13G2 cells, ring, spirals, transformers
+===========================================================
 
 1. Design
 =========
@@ -75,6 +75,14 @@ The ports of each cell are given below in the order of the netlist line.
    * - guard_ring
      - SUB
      - the ring
+   * - spiral
+     - LA LB SUB
+     - outer end on TopMetal2, inner end through a TopMetal1 underpass,
+       substrate ring
+   * - transformer
+     - LA LC LB SUB
+     - primary LA to LC on TopMetal1, secondary LB to LC on TopMetal2,
+       substrate ring
 
 Collector and base pins of side A sit at the left end of their trunks and
 those of side B at the right end. The emitter pin sits at the middle of the
@@ -107,6 +115,22 @@ ValueError that names the parameter and its range.
    * - ring width
      - 0.30 um or more
      - one contact inside Activ (Cnt_a, Cnt_c)
+   * - spiral turns, transformer secondary turns
+     - 1 to 8
+     - generator
+   * - transformer primary turns
+     - 1 or 2
+     - a second turn crosses itself on a Metal5 bridge
+   * - winding width
+     - 2.0 um (TopMetal2) or 1.9 um (TopMetal1) to 29.99 um
+     - TM2_a, one TopVia2 cut at the LC end, slit rule Slt.c at 30 um
+   * - spacing
+     - 2.0 um or more
+     - TM1_b and TM2_b
+   * - inner diameter
+     - from the least at which the turns fit to the most that keeps the
+       marker within 400 um
+     - GFil.i on the no-fill marker
 
 A pair of four units a side or more is drawn in two rows, in which every
 column holds one unit of each side.
@@ -183,7 +207,271 @@ V_T x 0.1 x sqrt(2/8), or 1.29 mV at 27 degC. The run
 ``signoff sim signoff/primitives.toml pair --samples 300`` gave a sigma of
 1.39 mV, and the 30 samples of the signed-off run gave 1.51 mV.
 
-6. Open items
+6. Spirals and transformers
+===========================
+
+A spiral is one octagonal winding on TopMetal2 whose inner end leaves
+through a TopMetal1 underpass. A transformer stacks a secondary on
+TopMetal2 over a primary on TopMetal1, and both return to the common
+terminal LC. Each cell is drawn to the kit deck's recognition rules. The
+IND marker covers the windings, the TEXT label ``inductor2`` or
+``inductor3`` lies inside it, and the port shapes sit on its bottom edge
+with LC between LA and LB in x. PWell.block and the no-fill layers lie
+under the marker, and a ptap ring 5 um outside it carries SUB. The ring is
+cut 2 um wide at the middle of its top side, so that it is no shorted turn
+around the windings.
+
+The sense of the secondary is set inside the marker by TopMetal1 jumpers.
+Normally the secondary's outer end joins the LC strap and its inner end
+runs under the turns to LB. The reversed twin swaps the two, with the same
+TopMetal2 shapes and port shapes, so the kit deck measures the same sizes
+on it. A positive k means that currents entering LA and LB add their flux.
+
+The netlist line carries the sizes as the kit deck measures them on
+TopMetal2 and the model parameters. Its l1, l2 and k are the committed
+targets of ``brila/design/inductor_targets.toml``, and its r1, r2, tcr1
+and tcr2 come from the drawn windings.
+
+7. Lumped model
+===============
+
+``brila/windings.py`` traces the centre line of every winding from the
+drawn polygons, from each hot port to LC, through the TopVia2 and TopVia1
+cuts. ``brila/magnetics.py`` sums the partial self inductance of each
+straight piece (Grover's bar) and the mutual inductance of every pair of
+pieces (filaments across the width, Neumann's integral) into l1, l2 and the
+signed k. A piece that both windings share, such as the lead to LC, adds
+its self inductance to the mutual term. The winding resistance at 2.44 GHz
+is the ITF's sheet resistance times the squares, times the skin factor
+t / (delta (1 - exp(-t / delta))). The R elements of
+``spice/inductors.spice`` take tc1 from the sheet-resistance coefficients of
+the SG13G2 process specification (Metal1 3400, Metal2 to Metal5 3500,
+TopMetal1 3700 and TopMetal2 3800 ppm/K at 27 degC), weighted by each
+winding's resistance.
+
+``brila/lumped.py`` computes the capacitance of each piece to the substrate
+(plate and edge fringe, where no lower winding shields it and no other turn
+lies within a quarter of the metal's height), the overlap of TopMetal1 and
+TopMetal2 pieces, and the sidewall coupling of neighbouring turns. A point at
+fraction a along a winding is taken at (1 - a) of its hot end's potential
+and a of its return end's, and each capacitor is shared out to the port
+nodes and SUB so that it stores the same energy. A branch that sums to a
+negative value is dropped. The own extractor writes the model parameters
+into the device line from the kit deck and the capacitors as C elements.
+
+The model of each signed-off cell, from ``make extract``, is given below.
+Resistances hold at 27 degC and 2.44 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Geometry (um)
+     - l1, l2 (nH)
+     - k
+     - r1, r2 (ohm)
+     - C (fF)
+   * - transformer_1to5
+     - primary 1 turn, w 25, d 195.8; secondary 2 turns, w 10, d 250
+     - 0.456, 2.341
+     - +0.526
+     - 0.998, 4.36
+     - 341
+   * - transformer_1to1
+     - 1 turn each, w 20, d 222
+     - 0.546, 0.571
+     - +0.773
+     - 1.312, 1.137
+     - 301
+   * - spiral_2n
+     - 3 turns, w 10, d 120
+     - 2.047
+     -
+     - 3.553
+     - 99
+   * - spiral_6n
+     - 5 turns, w 8, d 130
+     - 6.121
+     -
+     - 8.428
+     - 132
+
+The committed targets are 0.46 nH, 2.34 nH and +0.53 for transformer_1to5,
+0.55 nH, 0.57 nH and +0.77 for transformer_1to1, and 2.0 nH and 6.0 nH for
+the spirals. Every cell lies within 3 % of its targets.
+
+8. Transformer candidates
+=========================
+
+``python3 -m brila.design.transformers`` draws, traces and lumps 540
+candidate geometries and writes ``brila/design/transformer_candidates.csv``.
+It sweeps one primary turn, two to five secondary turns, primary widths of
+10 to 29.99 um, secondary widths of 6 to 10 um, secondary inner diameters
+of 130, 200 and 250 um, and three primary diameters, under the secondary's
+outer turn, under its inner turn and inside it. Q and the self-resonance of
+each come from a nodal analysis of the lumped network with the secondary
+open. A candidate can be drawn for the LNA when it meets L1 0.45 to 0.5 nH,
+L2 1.8 to 4 nH, k +0.5 to +0.56, Q of at least 5 and a resonance of at
+least 10 GHz. The counts are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Candidates
+   * - drawn and traced (96 of 540 are illegal sizes)
+     - 444
+   * - L1, L2 and k in range
+     - 6
+   * - Q at least 5
+     - 269
+   * - resonance at least 10 GHz
+     - 131
+   * - all of the above
+     - 3
+
+The three that meet every condition have a 2-turn secondary of 250 um inner
+diameter, and are listed below with the two nearest to the schematic's
+L2 of 3.9 nH.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Primary w, d (um)
+     - Secondary turns, w, d (um)
+     - L1 (nH)
+     - L2 (nH)
+     - k
+     - Q
+     - Resonance (GHz)
+   * - 20, 205.8
+     - 2, 8, 250
+     - 0.492
+     - 2.411
+     - 0.551
+     - 6.09
+     - 11.95
+   * - 25, 195.8
+     - 2, 10, 250
+     - 0.456
+     - 2.341
+     - 0.526
+     - 7.01
+     - 11.43
+   * - 20, 205.8
+     - 2, 10, 250
+     - 0.500
+     - 2.336
+     - 0.541
+     - 6.09
+     - 11.52
+   * - 10, 175.8
+     - 3, 6, 200
+     - 0.463
+     - 3.97
+     - 0.535
+     - 3.49
+     - 9.87
+   * - 10, 175.8
+     - 3, 8, 200
+     - 0.474
+     - 3.83
+     - 0.514
+     - 3.48
+     - 9.41
+
+No candidate near L2 3.9 nH reaches Q 5 and 10 GHz together. A 10 um
+primary has about 2.1 ohm, and the resonance of a 3-turn secondary shows in
+the primary's impedance below 10 GHz. transformer_1to5 is the second of the
+drawable rows.
+
+9. Spiral and transformer results
+=================================
+
+The figures below come from ``signoff run signoff/primitives.toml`` on the
+extracted cells at tt, slow_cold and fast_hot. The locked rows xfmr_q,
+xfmr_k and xfmr_srf stay on ``signoff/pending``, because signoff stops on a
+deck that never uses {vdd} when the row cannot carry a reason, and the
+locked rows cannot. The own rows xfmr_1to5_q, xfmr_1to5_k and xfmr_1to5_srf
+run the same bench with the locked limits and the reason. The spirals'
+resonance is held to three times the band centre, 7.32 GHz. DRC, LVS and
+pex passed on all four cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Result over the three corners
+   * - xfmr_1to5_q
+     - 5 or more
+     - 5.76 (fast_hot, 85 degC) to 9.30 (slow_cold)
+   * - xfmr_1to5_k
+     - 0.5 to 0.56
+     - 0.527
+   * - xfmr_1to5_srf
+     - 10 GHz or more
+     - 11.28 GHz
+   * - xfmr_1to1_q, xfmr_1to1_k, xfmr_1to1_srf
+     - 5, 0.6, 10 GHz
+     - Q 5.18 (fast_hot) to 8.36, k 0.775, resonance 19.97 GHz
+   * - spiral_2n_q, spiral_2n_srf
+     - 5, 7.32 GHz
+     - Q 7.06 (fast_hot) to 11.55, resonance 15.84 GHz
+   * - spiral_6n_q, spiral_6n_srf
+     - 5, 7.32 GHz
+     - Q 8.22 (fast_hot) to 13.44, resonance 7.87 GHz
+   * - model_match on each of the four cells
+     - 0
+     - 0
+
+A 6 nH spiral does not reach 10 GHz on this stack. Over widths of 4 to 8 um
+and five to eight turns the traced models give 40 to 65 fF at LA and
+resonances of 8.0 to 8.7 GHz, because the capacitance grows with the
+inductance.
+
+The checks against a second method are listed below, each with the test
+that makes it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+     - Test
+   * - Greenhouse sum of ideal spirals against the current-sheet
+       expression of Mohan et al.
+     - -4.0 % (square, 4 turns) and -4.5 % (octagon, 3 turns), within 10 %
+     - ``tests/test_magnetics.py``
+   * - drawn spiral_2n and spiral_6n against the same expression
+     - within 10 %
+     - ``tests/test_inductor_extraction.py``
+   * - two stacked one-turn octagons against Maxwell's coaxial loops, and
+       two far coils against the dipole formula, coaxial and side by side
+     - within 0.3 %, and the sign of each
+     - ``tests/test_magnetics.py``
+   * - the kit's default inductor3, LA to LB with LC open, against its
+       stated 221.5 pH
+     - 200.9 pH, -9.3 %, within 10 %; the other sign of k gives 120 pH
+     - ``tests/test_kit_inductors.py``
+   * - the kit's default inductor2 against its stated 33.303 pH
+     - 39.5 pH, +18.7 %, listed in ``tests/misses.md``
+     - ``tests/test_kit_inductors.py``
+   * - the kit deck on drawn transformers and their reversed twins
+     - one inductor3 each, the same sizes and port order LA LC LB
+     - ``tests/test_inductor_cells.py``
+   * - model_match on a reversed secondary and on a primary with fewer
+       turns, against unchanged targets
+     - one mismatch each
+     - ``tests/test_inductor_extraction.py``
+   * - xfmr and spiral decks on ideal L, K, R and C networks
+     - k, Q and resonance within 1 % of the hand values
+     - ``tests/test_inductor_benches.py``
+   * - the candidates' nodal analysis against ngspice on the same network
+     - within 1e-6
+     - ``tests/test_transformers.py``
+
+10. Open items
 =============
 
 The lone ring is not judged by signoff's LVS, which stops at a schematic
@@ -192,3 +480,9 @@ without a device. ``brila/netcheck.py`` traces it instead, and
 emitter bar of an Nx 10 unit is one node in the own extraction, so its
 resistance inside the unit is left out. The LU.b and wide-line spacing
 measurements are not written yet.
+
+The inductor model takes the current as uniform across each piece at
+2.44 GHz and leaves out the substrate's resistance, the eddy currents in
+the cut guard ring and the leads outside the marker. The lumped capacitance
+drops negative energy branches, which lowers the resonance a little. The
+LNA's schematic does not use the drawn windings yet.

@@ -8,6 +8,8 @@ import klayout.db as db
 import pytest
 
 from brila import pcell, tech, windings
+from brila.cells import spiral, transformer
+from brila.cells import winding_drawing as drawing_tools
 from brila.windings import WindingError, centre_line
 from cases import windings_garbled, windings_layouts as layouts
 from tolerance import assert_held
@@ -18,6 +20,8 @@ BASE      = 30.0            # kit: outer turn's bottom edge above the marker's e
 TAN       = math.tan(math.radians(22.5))
 TIGHT     = 0.005           # estimate against trace, where the estimate holds every term
 LOOSE     = 0.02            # three-turn inductor3, see test_kit_length_against_octagons
+DRAWN     = 0.02            # our generators' centre lines against the trace
+JOINT     = 0.01            # um, via pads on the 10 nm step sit up to 5 nm off a band's line
 MIRROR    = 0.01
 
 # kind, w, nr_r, d; each d lies above the kit's minimum for its w and nr_r
@@ -262,6 +266,21 @@ def test_bars_stopping_short_of_their_corner_meet_at_it():
         [(10, 0), (10, 20), (30, 20), (30, 0)]
 
 
+@pytest.mark.parametrize("reverse", (False, True), ids=("drawn", "reversed"))
+@pytest.mark.parametrize("draw", (layouts.underpass_past_wide_end, layouts.via_in_wide_corner),
+                         ids=("underpass_past_wide_end", "via_in_wide_corner"))
+def test_via_group_joins_the_line_under_its_cuts(draw, reverse):
+    """The wide bar's centre line reaches each via group too, in either drawing order."""
+    layout, cell, line = draw(reverse)
+    (device,) = windings.trace(layout, cell)
+    segments = device.windings["primary"]
+    corners = [segments[0].start] + [segment.end for segment in segments]
+    assert [(round(x, 6), round(y, 6)) for x, y, _ in corners] == line
+    assert _length(segments) == pytest.approx(layouts.line_length(line), abs=1e-6)
+    assert [segment.layer for segment in segments].count("TopMetal2") == (
+        1 if draw is layouts.underpass_past_wide_end else 2)
+
+
 def test_spiral_read_back_from_file(tmp_path):
     layout, cell, top, underpass = layouts.spiral("mitre")
     path = tmp_path / "spiral.gds"
@@ -345,6 +364,98 @@ def test_end_cap_facing_across_the_hole_is_no_side():
         pytest.approx(layouts.line_length(line), abs=1e-6)
 
 
+def _corners(chain) -> list:
+    """Chain corners in um to the nm, from the end with the higher y."""
+    corners = [chain[0][0]] + [piece[1] for piece in chain]
+    if corners[0][1] < corners[-1][1]:
+        corners.reverse()
+    return [(round(x, 3), round(y, 3)) for x, y in corners]
+
+
+def test_stubs_follow_one_another_on_a_wide_lead():
+    """The LC end of a 25 um one-turn primary: the bottom side and the lead
+    down are each shorter than they are wide."""
+    hull = [(110, 0), (110, -45.57), (45.57, -110), (31.1, -110), (31.1, -130.2),
+            (6.1, -130.2), (6.1, -85), (35.21, -85), (85, -35.21), (85, 0)]
+    chain = centre_line(hull)
+    assert _corners(chain) == \
+        [(97.5, 0), (97.5, -40.39), (40.39, -97.5), (18.6, -97.5), (18.6, -130.2)]
+    assert all(piece[2] == pytest.approx(25.0, abs=0.005) for piece in chain)
+
+
+@pytest.mark.parametrize("drop", (24.99, 24.97))
+def test_wide_lead_runs_to_its_square_end(drop):
+    """The LC end of a 25 um one-turn primary whose bottom side is too short
+    for its edges to overlap. The lead's sides overlap 12.5 um, and its line
+    runs drop um from the bottom side's centre to the square end; SNAP is
+    0.02 um, so a line shorter than 24.98 um is an end cap's and is left."""
+    end = -87.5 - drop
+    hull = [(100, 0), (100, -41.43), (41.43, -100), (31.1, -100), (31.1, end), (6.1, end),
+            (6.1, -75), (31.07, -75), (75, -31.07), (75, 0)]
+    turn = [(87.5, 0), (87.5, -36.25), (36.25, -87.5)]
+    lead = [(18.6, -87.5), (18.6, round(end, 3))] if drop > 25 - windings.SNAP else []
+    assert _corners(centre_line(hull)) == turn + lead
+
+
+def test_wide_corner_too_short_to_pair_keeps_both_sides():
+    """The LA corner of a 29.99 um one-turn primary: the bottom side's edges
+    do not overlap, and the line runs across it instead of cutting the corner."""
+    hull = [(-36.09, -144.9), (-36.09, -99.99), (-41.42, -99.99), (-99.99, -41.42),
+            (-99.99, 0), (-70, 0), (-70, -28.995), (-28.995, -70), (-6.1, -70), (-6.1, -144.9)]
+    corners = _corners(centre_line(hull))
+    assert corners == [(-84.995, 0), (-84.995, -35.207), (-35.208, -84.995),
+                       (-21.095, -84.995), (-21.095, -144.9)]
+
+
+def test_wide_square_turn_between_offset_leads():
+    """A 25 um one-turn square primary round a 20 um hole: every side of the
+    turn is shorter than it is wide, and each lead meets it 3.9 um off its corner."""
+    hull = [(-31.1, -77.8), (-31.1, -35), (-35, -35), (-35, 35), (35, 35), (35, -35),
+            (31.1, -35), (31.1, -64.6), (6.1, -64.6), (6.1, -10), (10, -10), (10, 10),
+            (-10, 10), (-10, -10), (-6.1, -10), (-6.1, -77.8)]
+    corners = _corners(centre_line(hull))
+    if corners[0][0] > 0:
+        corners.reverse()
+    assert corners == [(-18.6, -77.8), (-18.6, -22.5), (-22.5, -22.5), (-22.5, 22.5),
+                       (22.5, 22.5), (22.5, -22.5), (18.6, -22.5), (18.6, -64.6)]
+
+
+@pytest.mark.parametrize("offset", (4.99, 5.01))
+def test_run_of_stubs_within_half_a_width_of_two_free_ends(offset):
+    """Two 10 um traces and a run of three stubs whose ends lie offset um from theirs."""
+    traces = [((0, -50), (0, 0), 10.0), ((40, 0), (40, -50), 10.0)]
+    run = [((offset, 0), (offset, 30), 12.0), ((offset, 30), (40 - offset, 30), 12.0),
+           ((40 - offset, 30), (40 - offset, 0), 12.0)]
+    for stubs in (run, run[::-1]):
+        assert windings._continuing(traces, stubs) == (stubs if offset < 5 else [])
+
+
+@pytest.mark.parametrize("gap", (0.01, 0.03))
+def test_ends_apart_are_bridged_past_snap(gap):
+    """Ends up to SNAP (0.02 um) apart meet at their middle; farther ones get a piece between."""
+    chain = windings._chain([((0, 0), (10, 0), 2.0), ((10 + gap, 0), (10 + gap, 10), 2.0)], "pair")
+    length = sum(math.dist(a, b) for a, b, _ in chain)
+    if gap <= windings.SNAP:
+        assert len(chain) == 2 and chain[0][1] == chain[1][0]
+        assert chain[0][1] == pytest.approx((10 + gap / 2, 0))
+        assert length == pytest.approx(20 + gap / 2, abs=1e-5)
+    else:
+        assert chain[1] == ((10, 0), (10 + gap, 0), 2.0)
+        assert length == pytest.approx(20 + gap, abs=1e-9)
+
+
+def test_end_cap_facing_the_far_side_of_its_turn_is_no_lead():
+    """The inner turn of a 16 um two-turn square primary ends on a square cap
+    20 um from the turn's outer side; the bottom side it closes is 16 um wide."""
+    hull = [(6.1, -64.6), (6.1, 8), (10.1, 8), (10.1, 10.1), (-10.1, 10.1), (-10.1, -10.1),
+            (-6.1, -10.1), (-6.1, -26.1), (-26.1, -26.1), (-26.1, 26.1), (26.1, 26.1),
+            (26.1, -8), (22.1, -8), (22.1, -64.6)]
+    chain = centre_line(hull)
+    corners = _corners(chain)
+    assert (corners[0], corners[-1]) == ((-6.1, -18.1), (14.1, -64.6))
+    assert all(piece[2] == pytest.approx(16.0) for piece in chain)
+
+
 def test_branching_shape_is_refused():
     tee = [(0, 0), (0, 2), (9, 2), (9, 10), (11, 10), (11, 2), (20, 2), (20, 0)]
     with pytest.raises(WindingError, match="branches|chain"):
@@ -358,6 +469,86 @@ def test_shape_with_hole_is_refused():
     cell.shapes(layout.layer(*tech.layer("TopMetal2"))).insert(ring)
     with pytest.raises(WindingError, match="hole"):
         windings.trace(layout, cell)
+
+
+# --------------------------------------------------------------------------
+# Wide windings of our generators
+# --------------------------------------------------------------------------
+
+TRANSFORMER_MODEL = dict(l1=1e-9, l2=1e-9, k=0.5, r1=1, r2=1, tcr1=3.7e-3, tcr2=3.8e-3)
+SPIRAL_MODEL      = dict(l1=1e-9, r1=1, tcr1=3.8e-3)
+SWEEP_WIDTHS      = (8, 12, 16, 20, 25, 29.99)
+
+# primary turns, secondary turns, primary width, secondary width, inner diameters
+WIDE_TRANSFORMERS = [
+    (1, 4, 25, 8, 170, 125),
+    (1, 4, 25, 8, 150, 125),
+    (1, 5, 25, 8, 160, 110),
+    (1, 4, 29.99, 8, 170, 150),
+]
+
+
+def _primary_against_drawing(sizes, shape="octagon"):
+    """Trace of a built transformer's primary, checked from LA to LC, and the
+    generator's own centre line with its leads run out to the pins."""
+    built = transformer.build(*sizes, model=TRANSFORMER_MODEL, shape=shape)
+    (device,) = windings.trace(built.layout, built.cell)
+    pins = _pins(built.layout, built.cell)
+    segments = device.windings["primary"]
+    assert _close(segments[0].start, pins["LA"])
+    assert _close(segments[-1].end, pins["LC"])
+    for before, after in zip(segments, segments[1:]):
+        assert _close(before.end, after.start, JOINT)
+
+    line = transformer.current_paths(*sizes, shape=shape)["primary"]
+    assert line[0][0] == pytest.approx(pins["LA"][0]) and \
+        line[-1][0] == pytest.approx(pins["LC"][0])
+    line = [(line[0][0], pins["LA"][1])] + line[1:-1] + [(line[-1][0], pins["LC"][1])]
+    return segments, layouts.line_length(line)
+
+
+@pytest.mark.parametrize("sizes", WIDE_TRANSFORMERS,
+                         ids=lambda sizes: "t{}x{}_w{}x{}_d{}x{}".format(*sizes))
+def test_wide_transformer_primary_follows_its_drawing(sizes):
+    segments, drawn = _primary_against_drawing(sizes)
+    assert_held(_length(segments), drawn, DRAWN)
+    assert segments[0].layer == "TopMetal1"
+    assert segments[0].width == pytest.approx(sizes[2], abs=0.005)
+    # The LC lead is the strap's TopMetal2, reached through the TopVia2 array.
+    assert [segment.layer for segment in segments][-2:] == ["TopMetal1", "TopMetal2"]
+
+
+@pytest.mark.parametrize("shape", drawing_tools.SHAPES)
+@pytest.mark.parametrize("turns", transformer.PRIMARY_TURNS)
+@pytest.mark.parametrize("width", SWEEP_WIDTHS)
+def test_transformer_primary_traces_at_each_width(width, turns, shape):
+    """The least and largest primary inner diameter, with a four-turn secondary."""
+    primary, secondary = transformer.inner_diameter_ranges(turns, 4, width, 8, shape=shape)
+    for inner in primary:
+        segments, drawn = _primary_against_drawing((turns, 4, width, 8, inner, secondary[0]),
+                                                   shape)
+        assert_held(_length(segments), drawn, DRAWN)
+
+
+def test_wide_spiral_follows_its_drawing():
+    turns, width, inner = 3, 29.99, 150
+    built = spiral.build(turns, width, inner, model=SPIRAL_MODEL)
+    (device,) = windings.trace(built.layout, built.cell)
+    segments = device.windings["primary"]
+    pins = _pins(built.layout, built.cell)
+    assert _close(segments[0].start, pins["LA"])
+    assert _close(segments[-1].end, pins["LB"])
+
+    # TopMetal2 from LA to the via pad's centre, then the underpass down to LB
+    winding = spiral._winding(turns, width, spiral.SPACING, inner, "octagon")
+    start, end = spiral._leads(winding.width, winding.spacing)
+    sides = [side for _, side in winding.segments(start, winding.width)]
+    line = drawing_tools.centre_line(sides, (0, 1, drawing_tools.nm(pins["LA"][1])),
+                                     (1, 0, end))
+    line.append((line[-1][0], pins["LB"][1]))
+    assert line[-1] == pytest.approx(pins["LB"])
+    assert_held(_length(segments), layouts.line_length(line), DRAWN)
+    assert [segment.layer for segment in segments][-2:] == ["TopMetal2", "TopMetal1"]
 
 
 # --------------------------------------------------------------------------
@@ -427,6 +618,18 @@ def test_cell_without_marker(flat):
     cell.shapes(layout.layer(*tech.layer("IND"))).clear()
     with pytest.raises(WindingError, match="no IND.drawing marker"):
         windings.trace(layout, cell)
+
+
+@pytest.mark.parametrize("offset", (0.01, 0.03))
+def test_via_group_off_its_metal(offset):
+    """The centroid of two arrays lies offset um off the metal; SNAP is 0.02 um."""
+    layout, cell = layouts.group_beside_arm(offset)
+    if offset > windings.SNAP:
+        with pytest.raises(WindingError, match="TopVia2 group at .* lands on no TopMetal1"):
+            windings.trace(layout, cell)
+        return
+    (device,) = windings.trace(layout, cell)
+    assert _length(device.windings["primary"]) == pytest.approx(3 * 38.0, abs=1e-6)
 
 
 def test_missing_file(tmp_path):

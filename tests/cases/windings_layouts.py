@@ -232,3 +232,60 @@ def boxes(metal: list, ports: dict, marker: db.DBox, kind: str = "inductor2") ->
         layer("IND.pin").insert(db.DBox(x - 1, y - 1, x + 1, y + 1))
         layer("IND.text").insert(db.DText(name, db.DTrans(db.DVector(x, y))))
     return layout, cell
+
+
+# --------------------------------------------------------------------------
+# Cuts on wide traces
+# --------------------------------------------------------------------------
+
+def via_array(centre, layer: str = "TopVia2") -> list:
+    """(layer, DBox) of a 2 x 2 array of cuts about a centre."""
+    found = []
+    for dx in (-CUT_PITCH / 2, CUT_PITCH / 2):
+        for dy in (-CUT_PITCH / 2, CUT_PITCH / 2):
+            x, y = centre[0] + dx, centre[1] + dy
+            found.append((layer, db.DBox(x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)))
+    return found
+
+
+def underpass_past_wide_end(reverse: bool = False) -> tuple:
+    """(layout, cell, centre line) of a 20 um TopMetal1 bar from LA whose end
+    lies 2.1 um short of a 4 um TopMetal1 underpass to LB, so that the bar's
+    centre line, counted half a width past its end, reaches the via group
+    on the underpass. reverse draws the metal in the opposite order."""
+    line = [(0.0, 0.0), (0.0, 30.0), (0.0, 44.1), (28.0, 44.1), (28.0, 0.0)]
+    metal = [("TopMetal1", db.DBox(-10, 0, 10, 40)),
+             ("TopMetal2", db.DBox(-2, 28, 2, 46.1)),
+             ("TopMetal1", db.DBox(-2, 42.1, 30, 46.1)),
+             ("TopMetal1", db.DBox(26, 0, 30, 46.1))]
+    metal += via_array(line[1]) + via_array(line[2])
+    layout, cell = boxes(metal[::-1] if reverse else metal, {"LA": line[0], "LB": line[-1]},
+                         db.DBox(-20, 0, 40, 60))
+    return layout, cell, line
+
+
+def via_in_wide_corner(reverse: bool = False) -> tuple:
+    """(layout, cell, centre line) of a 20 um TopMetal2 bar from LA that turns
+    into a short side, with the via group to a TopMetal1 return on that
+    side's centre line and half a width off the bar's. reverse draws the
+    metal in the opposite order."""
+    line = [(20.0, 0.0), (20.0, 70.0), (30.0, 70.0), (58.0, 70.0), (58.0, 0.0)]
+    metal = [("TopMetal2", db.DBox(10, 0, 30, 80)),
+             ("TopMetal2", db.DBox(10, 60, 36, 80)),
+             ("TopMetal1", db.DBox(28, 68, 60, 72)),
+             ("TopMetal1", db.DBox(56, 0, 60, 72))]
+    metal += via_array(line[2])
+    layout, cell = boxes(metal[::-1] if reverse else metal, {"LA": line[0], "LB": line[-1]},
+                         db.DBox(0, 0, 80, 100))
+    return layout, cell, line
+
+
+def group_beside_arm(offset: float) -> tuple:
+    """(layout, cell) of a 4 um U on TopMetal1 and TopMetal2 alike, whose two via
+    arrays, one on each of two sides, have their centroid offset um off
+    the LA arm's inner edge, in the hole."""
+    hull = [(8, 0), (8, 40), (50, 40), (50, 0), (46, 0), (46, 36), (12, 36), (12, 0)]
+    u = db.DPolygon([db.DPoint(x, y) for x, y in hull])
+    metal = [("TopMetal1", u), ("TopMetal2", u)]
+    metal += via_array((10.0, 20.0)) + via_array((14.0 + 2 * offset, 38.0))
+    return boxes(metal, {"LA": (10.0, 0.0), "LB": (48.0, 0.0)}, db.DBox(0, 0, 60, 60))

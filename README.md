@@ -39,7 +39,11 @@ The table lists where each part lives.
 | brila/place.py | ABBA and common-centroid unit patterns with dummies |
 | brila/gds.py | strict reading of one GDS file, shared by the checks and the extractor |
 | brila/route.py | straps, trunks and via arrays sized from the kit's rules |
-| brila/cells/ | one generator a cell: guard_ring, npn_pair, npn_array |
+| brila/cells/ | one generator a cell: guard_ring, npn_pair, npn_array, spiral, transformer |
+| brila/windings.py | centre lines of drawn inductor windings, traced from their polygons |
+| brila/magnetics.py | Greenhouse sum of partial inductances, winding resistance with skin effect and temperature |
+| brila/lumped.py | instance parameters and winding capacitors of a traced spiral or transformer |
+| brila/model_match.py | extracted l1, l2 and k of every inductor against the committed targets |
 | brila/extract.py | own R and C extraction on top of the kit's device recognition |
 | brila/rules/ | own structure check of guard rings and dummies |
 | brila/netcheck.py | net trace of a cell without devices, standing in for LVS on the lone ring |
@@ -48,6 +52,8 @@ The table lists where each part lives.
 | brila/design/feedback.py | capacitive and inductive feedback of the wide-band paper |
 | brila/design/characterise.py, devices.py | npn13G2 device table from ngspice runs, and its reader |
 | brila/design/size.py | first sizing of the input stage |
+| brila/design/inductor_targets.toml | design values of l1, l2 and k for every drawn inductor |
+| brila/design/transformers.py | table of drawn transformer candidates for the LNA |
 | brila/measure/ | figures of the LNA benches: S-parameters, noise figure, IIP3, settling |
 | spice/ | the LNA schematic and the inductor2 and inductor3 models |
 | benches/ | ngspice decks that `signoff` runs |
@@ -63,7 +69,7 @@ The table lists the targets of the Makefile.
 |---|---|
 | `make` | install, draw, extract, size, and print the pair bench at the typical corner |
 | `make gds` | build/gds/CELL.gds and build/netlist/CELL.spice for every cell of brila/build.py |
-| `make extract` | build/extracted/CELL.spice for every npn13G2 cell |
+| `make extract` | build/extracted/CELL.spice for every npn13G2 cell, spiral and transformer |
 | `make size` | build/size/tfd_lna.json, the first sizing of the input stage |
 | `make study` | print the recomputed numbers of both papers and the bare device's noise |
 | `make characterise` | rewrite the committed device table brila/design/npn13g2_nx10.csv |
