@@ -196,15 +196,15 @@ def _sidewall(first: Piece, second: Piece):
     (bx0, by0, _), (bx1, by1, _) = b.start, b.end
     length = math.hypot(ax1 - ax0, ay1 - ay0)
     ux, uy = (ax1 - ax0) / length, (ay1 - ay0) / length
-    blength = math.hypot(bx1 - bx0, by1 - by0)
-    vx, vy = (bx1 - bx0) / blength, (by1 - by0) / blength
+    other = math.hypot(bx1 - bx0, by1 - by0)
+    vx, vy = (bx1 - bx0) / other, (by1 - by0) / other
     if abs(ux * vy - uy * vx) > PARALLEL:
         return None
 
     # Run along the first piece, gap across it
-    s0 = (bx0 - ax0) * ux + (by0 - ay0) * uy
-    s1 = (bx1 - ax0) * ux + (by1 - ay0) * uy
-    low, high = max(0.0, min(s0, s1)), min(length, max(s0, s1))
+    start = (bx0 - ax0) * ux + (by0 - ay0) * uy
+    end = (bx1 - ax0) * ux + (by1 - ay0) * uy
+    low, high = max(0.0, min(start, end)), min(length, max(start, end))
     run = high - low
     offset = abs(-(bx0 - ax0) * uy + (by0 - ay0) * ux)
     gap = offset - (a.width + b.width) / 2
@@ -212,8 +212,8 @@ def _sidewall(first: Piece, second: Piece):
         return None
 
     conductor = tech.stack().conductors[a.layer]
-    middle = conductor.height + conductor.thickness / 2
-    permittivity = tech.DielectricStack().permittivity_at(middle)
+    level = conductor.height + conductor.thickness / 2
+    permittivity = tech.DielectricStack().permittivity_at(level)
     farads = tech.EPSILON_0 * permittivity * conductor.thickness * run / gap
     middle = (low + high) / 2
     return farads, (ax0 + ux * middle, ay0 + uy * middle)

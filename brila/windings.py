@@ -130,8 +130,8 @@ def centre_line(points, where: str = "shape") -> list:
         normal = (inward * direction[1], -inward * direction[0])
         edges.append((start, end, length, direction, normal))
 
-    traces, stubs = [], []
-    for (first, second), is_trace in sorted(_facing_pairs(edges).items()):
+    traces, stubs, mutual, one_sided = [], [], [], []
+    for (first, second), (is_trace, is_mutual) in sorted(_facing_pairs(edges).items()):
         start, end, length, direction, normal = edges[first]
         other_start, other_end = edges[second][0], edges[second][1]
         separation = _dot(_sub(_scale(_add(other_start, other_end), 0.5), start), normal)
@@ -146,8 +146,16 @@ def centre_line(points, where: str = "shape") -> list:
             continue
         if is_trace or _lead_end(edges, first, second, piece):
             traces.append(piece)
+            (mutual if is_mutual else one_sided).append(piece)
         else:
             stubs.append(piece)
+
+    # A pair chosen by one of its edges only, such as the end cap of a side
+    # too short to pair facing the far edge of the side before it, can give
+    # a second line along a stretch that a mutual pair already holds; that
+    # line is dropped.
+    traces = [piece for piece in traces
+              if piece not in one_sided or not any(_along(piece, other) for other in mutual)]
     if not traces:
         raise WindingError(f"{where} has no pair of facing edges to take a centre line from")
 
@@ -290,14 +298,29 @@ def _inside(points: list, point) -> bool:
 
 
 def _facing_pairs(edges: list) -> dict:
-    """(edge, edge) -> whether the pair is a trace, for each edge's nearest partner."""
+    """(edge, edge) -> (whether the pair is a trace, whether each edge is the
+    other's nearest partner), for each edge's nearest partner."""
     pairs = {}
     for first in range(len(edges)):
         best = _partner(edges, first)
         if best is not None:
             separation, second, overlap = best
-            pairs[(min(first, second), max(first, second))] = overlap >= separation - SNAP
+            key = (min(first, second), max(first, second))
+            pairs[key] = (overlap >= separation - SNAP, key in pairs)
     return pairs
+
+
+def _along(piece, other) -> bool:
+    """Whether a piece lies on another's line, within SNAP, and overlaps it."""
+    direction = _sub(other[1], other[0])
+    length = math.hypot(*direction)
+    direction = _scale(direction, 1.0 / length)
+    if abs(_cross(direction, _sub(piece[1], piece[0]))) > PARALLEL * _distance(*piece[:2]):
+        return False
+    if any(abs(_cross(direction, _sub(end, other[0]))) > SNAP for end in piece[:2]):
+        return False
+    span = sorted(_dot(_sub(end, other[0]), direction) for end in piece[:2])
+    return min(span[1], length) - max(span[0], 0.0) > SNAP
 
 
 def _partner(edges: list, first: int):

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from brila.model_match import logical_lines
+
 ROOT        = Path(__file__).resolve().parents[1]
 SCHEMATIC   = ROOT / "spice" / "tfd_lna.spice"
 BENCHES     = {
@@ -34,21 +36,6 @@ VCE_VECTOR  = re.compile(r"let\s+vce\s*=\s*vector\(\s*(\d+)\s*\)", re.I)
 # --------------------------------------------------------------------------
 # Netlist lines
 # --------------------------------------------------------------------------
-
-def logical_lines(text) -> list:
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise ValueError(f"continuation with no line before it: {raw!r}")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
 
 def subckt(text, name=SUBCKT) -> tuple:
     lines = logical_lines(text)

@@ -266,19 +266,27 @@ def test_bars_stopping_short_of_their_corner_meet_at_it():
         [(10, 0), (10, 20), (30, 20), (30, 0)]
 
 
+# Layout, and the metal of each stretch of its line
+WIDE_CUTS = {
+    "underpass_past_wide_end": (layouts.underpass_past_wide_end,
+                                ["TopMetal1", "TopMetal2", "TopMetal1", "TopMetal1"]),
+    "via_in_wide_corner":      (layouts.via_in_wide_corner,
+                                ["TopMetal2", "TopMetal2", "TopMetal1", "TopMetal1"]),
+}
+
+
 @pytest.mark.parametrize("reverse", (False, True), ids=("drawn", "reversed"))
-@pytest.mark.parametrize("draw", (layouts.underpass_past_wide_end, layouts.via_in_wide_corner),
-                         ids=("underpass_past_wide_end", "via_in_wide_corner"))
-def test_via_group_joins_the_line_under_its_cuts(draw, reverse):
+@pytest.mark.parametrize("case", WIDE_CUTS)
+def test_via_group_joins_the_line_under_its_cuts(case, reverse):
     """The wide bar's centre line reaches each via group too, in either drawing order."""
+    draw, metals = WIDE_CUTS[case]
     layout, cell, line = draw(reverse)
     (device,) = windings.trace(layout, cell)
     segments = device.windings["primary"]
     corners = [segments[0].start] + [segment.end for segment in segments]
     assert [(round(x, 6), round(y, 6)) for x, y, _ in corners] == line
     assert _length(segments) == pytest.approx(layouts.line_length(line), abs=1e-6)
-    assert [segment.layer for segment in segments].count("TopMetal2") == (
-        1 if draw is layouts.underpass_past_wide_end else 2)
+    assert [segment.layer for segment in segments] == metals
 
 
 def test_spiral_read_back_from_file(tmp_path):
@@ -409,7 +417,9 @@ def test_wide_corner_too_short_to_pair_keeps_both_sides():
 
 def test_wide_square_turn_between_offset_leads():
     """A 25 um one-turn square primary round a 20 um hole: every side of the
-    turn is shorter than it is wide, and each lead meets it 3.9 um off its corner."""
+    turn is shorter than it is wide, and each lead meets it 3.9 um off its
+    corner. By hand the turn's line lies 20 / 2 + 25 / 2 = 22.5 um out and
+    the leads' (25 + 8) / 2 + 2.1 = 18.6 um out, for an 8 um secondary."""
     hull = [(-31.1, -77.8), (-31.1, -35), (-35, -35), (-35, 35), (35, 35), (35, -35),
             (31.1, -35), (31.1, -64.6), (6.1, -64.6), (6.1, -10), (10, -10), (10, 10),
             (-10, 10), (-10, -10), (-6.1, -10), (-6.1, -77.8)]
@@ -442,6 +452,27 @@ def test_ends_apart_are_bridged_past_snap(gap):
     else:
         assert chain[1] == ((10, 0), (10 + gap, 0), 2.0)
         assert length == pytest.approx(20 + gap, abs=1e-9)
+
+
+@pytest.mark.parametrize("cap", (26.2, 26.185, 26.145))
+def test_cap_of_a_side_too_short_to_pair_gives_no_second_line(cap):
+    """The first turn of a 12 um two-turn square primary, cut at x = cap for
+    the bridge. Down to 26.185 the bottom side's inner edge is no longer
+    than SNAP, and the cap lies 0.005 to 0.02 um farther from the right
+    side's outer edge than that side's own inner edge does. At 26.145 the
+    bottom side pairs and its line runs out to the cap."""
+    hull = [(-24.1, -123.6), (-24.1, -38.205), (-38.205, -38.205), (-38.205, 38.205),
+            (38.205, 38.205), (38.205, -24.105), (cap, -24.105), (cap, -12.105),
+            (26.205, -12.105), (26.205, 26.205), (-26.205, 26.205), (-26.205, -26.205),
+            (-12.1, -26.205), (-12.1, -123.6)]
+    chain = centre_line(hull)
+    corners = [(-18.1, -123.6), (-18.1, -32.205), (-32.205, -32.205), (-32.205, 32.205),
+               (32.205, 32.205), (32.205, -18.105)]
+    if 26.205 - cap > windings.SNAP:
+        corners.append((cap, -18.105))
+    found = _corners(chain)
+    assert found[::-1] == corners
+    assert all(piece[2] == pytest.approx(12.0) for piece in chain)
 
 
 def test_end_cap_facing_the_far_side_of_its_turn_is_no_lead():
@@ -518,15 +549,17 @@ def test_wide_transformer_primary_follows_its_drawing(sizes):
     assert [segment.layer for segment in segments][-2:] == ["TopMetal1", "TopMetal2"]
 
 
+@pytest.mark.parametrize("secondary_width", (8, 20))
 @pytest.mark.parametrize("shape", drawing_tools.SHAPES)
 @pytest.mark.parametrize("turns", transformer.PRIMARY_TURNS)
 @pytest.mark.parametrize("width", SWEEP_WIDTHS)
-def test_transformer_primary_traces_at_each_width(width, turns, shape):
+def test_transformer_primary_traces_at_each_width(width, turns, shape, secondary_width):
     """The least and largest primary inner diameter, with a four-turn secondary."""
-    primary, secondary = transformer.inner_diameter_ranges(turns, 4, width, 8, shape=shape)
+    primary, secondary = transformer.inner_diameter_ranges(turns, 4, width, secondary_width,
+                                                           shape=shape)
     for inner in primary:
-        segments, drawn = _primary_against_drawing((turns, 4, width, 8, inner, secondary[0]),
-                                                   shape)
+        sizes = (turns, 4, width, secondary_width, inner, secondary[0])
+        segments, drawn = _primary_against_drawing(sizes, shape)
         assert_held(_length(segments), drawn, DRAWN)
 
 

@@ -134,16 +134,7 @@ def build(turns: int, width: float, inner_diameter: float, model, spacing: float
     })
 
     # Netlist with the deck's own measurement
-    measured = drawing_tools.measure(layout, cell, DEVICE)
-    if measured.ports != ("LA", "LB"):
-        raise drawing_tools.MeasurementError(f"{cell.name}: the deck orders the ports "
-                                             f"{' '.join(measured.ports)}")
-    settings = " ".join(f"{key}={drawing_tools.spice_number(model[key])}" for key in MODEL_KEYS)
-    device = (f"XL1 LA LB SUB {DEVICE} w={drawing_tools.spice_length(measured.width)} "
-              f"s={drawing_tools.spice_length(measured.spacing)} "
-              f"d={drawing_tools.spice_length(measured.diameter)} nr_r={measured.turns} "
-              f"{settings}")
-    netlist = [f".subckt {cell.name} {' '.join(PORTS)}", device, f".ends {cell.name}"]
+    netlist = drawing_tools.netlist(cell, "XL1", PORTS, DEVICE, model, MODEL_KEYS)
     return Built(layout, cell, PORTS, netlist, {
         "turns": turns, "width": width, "inner_diameter": inner_diameter,
         "spacing": spacing, "shape": shape,

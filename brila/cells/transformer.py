@@ -315,16 +315,7 @@ def build(primary_turns: int, secondary_turns: int, primary_width: float,
     })
 
     # Netlist with the deck's own measurement
-    measured = drawing_tools.measure(layout, cell, DEVICE)
-    if measured.ports != ("LA", "LC", "LB"):
-        raise drawing_tools.MeasurementError(f"{cell.name}: the deck orders the ports "
-                                             f"{' '.join(measured.ports)}")
-    values = " ".join(f"{key}={drawing_tools.spice_number(model[key])}" for key in MODEL_KEYS)
-    device = (f"XT1 LA LC LB SUB {DEVICE} w={drawing_tools.spice_length(measured.width)} "
-              f"s={drawing_tools.spice_length(measured.spacing)} "
-              f"d={drawing_tools.spice_length(measured.diameter)} nr_r={measured.turns} "
-              f"{values}")
-    netlist = [f".subckt {cell.name} {' '.join(PORTS)}", device, f".ends {cell.name}"]
+    netlist = drawing_tools.netlist(cell, "XT1", PORTS, DEVICE, model, MODEL_KEYS)
     return Built(layout, cell, PORTS, netlist, {
         "primary_turns": primary_turns, "secondary_turns": secondary_turns,
         "primary_width": primary_width, "secondary_width": secondary_width,

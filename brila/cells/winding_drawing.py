@@ -106,6 +106,20 @@ def check_model(model, keys: tuple) -> None:
         raise ValueError(f"model k must be from -1 to 1 and not 0, got {model['k']}")
 
 
+def netlist(cell, instance: str, ports: list, device: str, model, keys: tuple) -> list:
+    """The cell's .subckt with one device line, sized as the kit deck measures it."""
+    measured = measure(cell.layout(), cell, device)
+    wanted = tuple(port for port in ports if port != "SUB")
+    if measured.ports != wanted:
+        raise MeasurementError(f"{cell.name}: the deck orders the ports "
+                               f"{' '.join(measured.ports)}")
+    values = " ".join(f"{key}={spice_number(model[key])}" for key in keys)
+    line = (f"{instance} {' '.join(ports)} {device} w={spice_length(measured.width)} "
+            f"s={spice_length(measured.spacing)} d={spice_length(measured.diameter)} "
+            f"nr_r={measured.turns} {values}")
+    return [f".subckt {cell.name} {' '.join(ports)}", line, f".ends {cell.name}"]
+
+
 # --------------------------------------------------------------------------
 # Numbers in the netlist
 # --------------------------------------------------------------------------
