@@ -254,14 +254,14 @@ def _lead_end(edges: list, first: int, second: int, piece) -> bool:
     """Whether a pair shorter than it is wide still ends a lead.
 
     A wide lead that drops only a short way below its turn has sides that
-    overlap less than they are apart. Its line is still longer than it is
-    wide, runs out to the middle of the square end between the two sides,
-    and nothing faces that end closer than the lead is wide. A bar's facing
-    end caps fail the first test, and a strip's end cap facing across its
-    turn fails the last.
+    overlap less than they are apart. Its line still reaches past the turn's
+    outer edge, half a width from where it starts, and runs out to the
+    middle of the square end between the two sides, and nothing faces that
+    end closer than the lead is wide. A bar's facing end caps fail the last
+    test, as does a strip's end cap facing across its turn.
     """
     width = piece[2]
-    if _distance(piece[0], piece[1]) < width - SNAP:
+    if _distance(piece[0], piece[1]) < width / 2 + SNAP:
         return False
     count = len(edges)
     for one, other in ((first, second), (second, first)):

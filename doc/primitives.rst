@@ -279,10 +279,10 @@ Resistances hold at 27 degC and 2.44 GHz.
      - 341
    * - transformer_1to1
      - 1 turn each, w 20, d 222
-     - 0.546, 0.571
-     - +0.773
-     - 1.312, 1.137
-     - 301
+     - 0.546, 0.572
+     - +0.774
+     - 1.312, 1.141
+     - 298
    * - spiral_2n
      - 3 turns, w 10, d 120
      - 2.047

@@ -391,18 +391,22 @@ def test_stubs_follow_one_another_on_a_wide_lead():
     assert all(piece[2] == pytest.approx(25.0, abs=0.005) for piece in chain)
 
 
-@pytest.mark.parametrize("drop", (24.99, 24.97))
+@pytest.mark.parametrize("drop", (24.97, 12.53, 12.51))
 def test_wide_lead_runs_to_its_square_end(drop):
     """The LC end of a 25 um one-turn primary whose bottom side is too short
-    for its edges to overlap. The lead's sides overlap 12.5 um, and its line
-    runs drop um from the bottom side's centre to the square end; SNAP is
-    0.02 um, so a line shorter than 24.98 um is an end cap's and is left."""
+    for its edges to overlap. The lead's line runs drop um from the bottom
+    side's centre to the square end. It must reach past the turn's outer
+    edge by more than SNAP (0.02 um); below that the end is a 25.01 um bar
+    whose line runs along the bottom to x = 6.1."""
     end = -87.5 - drop
     hull = [(100, 0), (100, -41.43), (41.43, -100), (31.1, -100), (31.1, end), (6.1, end),
             (6.1, -75), (31.07, -75), (75, -31.07), (75, 0)]
     turn = [(87.5, 0), (87.5, -36.25), (36.25, -87.5)]
-    lead = [(18.6, -87.5), (18.6, round(end, 3))] if drop > 25 - windings.SNAP else []
-    assert _corners(centre_line(hull)) == turn + lead
+    if drop > 12.5 + windings.SNAP:
+        rest = [(18.6, -87.5), (18.6, round(end, 3))]
+    else:
+        rest = [(31.085, -87.505), (6.1, -87.505)]
+    assert _corners(centre_line(hull)) == turn + rest
 
 
 def test_wide_corner_too_short_to_pair_keeps_both_sides():
