@@ -180,7 +180,7 @@ rule is written into the pending row of that part.
      - The R elements of ``spice/inductors.spice`` take tc1 from the
        process specification's coefficients (TopMetal2 3800 ppm/K,
        TopMetal1 3700 ppm/K at 27 degC), weighted by each winding's
-       resistance, and the own rows xfmr_1to5_q and xfmr_1to1_q read Q at
+       resistance, and the rows xfmr_1to5_q and xfmr_q read Q at
        each corner of ``signoff run signoff/primitives.toml``. The LNA's
        schematic still holds its windings at their 27 degC resistance
        (``tcr1=0``), and with the coefficients it would give S21 of

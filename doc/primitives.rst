@@ -390,12 +390,12 @@ drawable rows.
 
 The figures below come from ``signoff run signoff/primitives.toml`` on the
 extracted cells at tt, slow_cold and fast_hot. The locked rows xfmr_q,
-xfmr_k and xfmr_srf stay on ``signoff/pending``, because signoff stops on a
-deck that never uses {vdd} when the row cannot carry a reason, and the
-locked rows cannot. The own rows xfmr_1to5_q, xfmr_1to5_k and xfmr_1to5_srf
-run the same bench with the locked limits and the reason. The spirals'
-resonance is held to three times the band centre, 7.32 GHz. DRC, LVS and
-pex passed on all four cells.
+xfmr_k and xfmr_srf run the bench xfmr on transformer_1to1, the
+general-purpose transformer of the library. transformer_1to5 has its own
+rows, whose coupling window of +0.5 to +0.56 lies under the locked 0.6
+because the LNA's feedback is weak by design. The spirals' resonance is held
+to three times the band centre, 7.32 GHz. DRC, LVS and pex passed on all
+four cells.
 
 .. list-table::
    :header-rows: 1
@@ -412,7 +412,7 @@ pex passed on all four cells.
    * - xfmr_1to5_srf
      - 10 GHz or more
      - 11.28 GHz
-   * - xfmr_1to1_q, xfmr_1to1_k, xfmr_1to1_srf
+   * - xfmr_q, xfmr_k, xfmr_srf (transformer_1to1)
      - 5, 0.6, 10 GHz
      - Q 5.18 (fast_hot) to 8.36, k 0.775, resonance 19.97 GHz
    * - spiral_2n_q, spiral_2n_srf
