@@ -537,10 +537,10 @@ now rppd.
 
 The LNA is not drawn, so every row stands in signoff/pending and runs as
 ROW/schematic. The layout rows (latchup, wide_space, guard_rings, dummies)
-and the model rows (model_s21, model_nf) are not measured. None of the
-LNA's planted faults is built yet, and each stands in signoff/pending under
-a faults: row until its fault entry lands. The design targets outside the
-rows are not met by this attempt. I_C1 moves by more than 10 % over the corners,
+and the model rows (model_s21, model_nf) are not measured. None of the LNA's
+planted faults is built yet, and each stands in signoff/pending under a
+faults: row until its fault entry lands. The design targets outside the rows
+are not met by this attempt. I_C1 moves by more than 10 % over the corners,
 the bias takes 0.62 mA against 0.3 mA, and the supply current's mean plus
 3 sigma is 6.05 mA against 5.8 mA. The windings hold their 27 degC
 resistance at every corner (section 1).
