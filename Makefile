@@ -12,10 +12,10 @@ GDS       := $(CELLS:%=build/gds/%.gds)
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 EXTRACTED := $(NPN_CELLS:%=build/extracted/%.spice) $(INDUCTORS:%=build/extracted/%.spice)
 SOURCES   := $(wildcard brila/*.py brila/cells/*.py) brila/design/inductor_targets.toml
-DESIGN    := $(wildcard brila/design/*.py)
+DESIGN    := $(wildcard brila/design/*.py) brila/design/transformer_candidates.csv
 DEVICES   := brila/design/npn13g2_nx10.csv
 
-.PHONY: all install gds extract size characterise study check test signoff lna pending clean
+.PHONY: all install gds extract size characterise study op-study check test signoff lna pending clean
 
 # --------------------------------------------------------------------------
 # Main job
@@ -58,6 +58,11 @@ study: build/installed
 	$(PYTHON) -m brila.design.tfd_example
 	$(PYTHON) -m brila.design.feedback
 	$(PYTHON) -m brila.design.characterise --noise
+
+# Cases of the LNA's operating point, on its schematic at every corner
+op-study: build/installed
+	$(PYTHON) -m brila.design.op_study --benches sp op noise \
+	    --corners tt slow_cold slow_hot fast_cold fast_hot
 
 # --------------------------------------------------------------------------
 # Tests and sign-off

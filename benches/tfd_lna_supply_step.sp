@@ -24,11 +24,11 @@ let vce_3 = v(xdut.c3) - v(xdut.fb)
 let vce_4 = v(xdut.na)
 let vce_5 = v(xdut.pg) - v(xdut.eb)
 let vce_6 = v(xdut.su)
-let vce_7 = v(xdut.sd)
-let vce_8 = v(xdut.n1) - v(xdut.er1)
-let vce_9 = v(xdut.n3) - v(xdut.er3)
-let vce_10 = v(xdut.vb2) - v(xdut.sd)
-let vce_11 = v(vcc) - v(xdut.d3)
+let vce_7 = v(xdut.n3) - v(xdut.er3)
+let vce_8 = v(vcc) - v(xdut.d3)
+let vce_9 = v(xdut.eo) - v(xdut.ea)
+let vce_10 = v(xdut.mb) - v(xdut.eb2)
+let vce_11 = v(xdut.vb2)
 wrdata supply_step.dat idd vce_1 vce_2 vce_3 vce_4 vce_5 vce_6 vce_7 vce_8 vce_9 vce_10 vce_11
 .endc
 .end

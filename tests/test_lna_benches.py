@@ -264,9 +264,9 @@ def test_extra_transistor_is_reported(bench, line, pair):
 # Each case names the V_CE in the op bench, then in the transient benches.
 STALE_CASES = [
     ("v(xdut.er3)",             "v(xdut.er4)",
-     ("xdut.n3",  "xdut.er4"),  ("xdut.n3", "xdut.er3"),  "vce[8]",  "vce_9"),
+     ("xdut.n3",  "xdut.er4"),  ("xdut.n3", "xdut.er3"),  "vce[6]",  "vce_7"),
     ("v(vcc) - v(xdut.d3)",     "v(xdut.vcc) - v(xdut.d3)",
-     ("xdut.vcc", "xdut.d3"),   ("vcc",     "xdut.d3"),   "vce[10]", "vce_11"),
+     ("xdut.vcc", "xdut.d3"),   ("vcc",     "xdut.d3"),   "vce[7]",  "vce_8"),
     ("v(xdut.c1) - v(xdut.e1)", "v(xdut.e1) - v(xdut.c1)",
      ("xdut.e1",  "xdut.c1"),   ("xdut.c1", "xdut.e1"),   "vce[0]",  "vce_1"),
     ("v(xdut.na)\n",            "v(xdut.nb)\n",
