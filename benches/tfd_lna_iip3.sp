@@ -22,11 +22,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* The first 1.1 us settle and are not saved. After 100 to 900 ns the bias
-* was still drifting, and the drift spread the tones into the free bins.
+* The first 1.6 us settle and are not saved. The collector-current servo
+* answers the tones' onset with a ring that still lifted the free bins to
+* 28 dB under IM3 at fast_cold after 1.1 us.
 
 * Level 1, -40 dBm a tone
-tran 5p 1300n 1100n 5p
+tran 5p 1800n 1600n 5p
 linearize v(rfout)
 wrdata iip3_1.dat v(rfout)
 
@@ -34,7 +35,7 @@ wrdata iip3_1.dat v(rfout)
 reset
 alter @vt1[sin] = [ 0 11.25m 2.435g ]
 alter @vt2[sin] = [ 0 11.25m 2.445g ]
-tran 5p 1300n 1100n 5p
+tran 5p 1800n 1600n 5p
 linearize v(rfout)
 wrdata iip3_2.dat v(rfout)
 .endc

@@ -18,7 +18,7 @@ its noise. brila/design/feedback.py holds the capacitive and inductive
 feedback of "Investigation of Different Input-Matching Mechanisms Used in
 Wide-Band LNA Design" (Hu, Yang), called the wide-band paper. The device
 figures come from the kit's npn13G2 model through brila/design/characterise.py,
-and brila/design/size.py turns them into a first sizing.
+and brila/design/size.py turns them into a sizing on drawn windings.
 
 Every number below was printed by one of the commands in the next table, run
 on this machine with ngspice 45 and the kit ihp-sg13g2 under ``$PDK_ROOT``.
@@ -39,7 +39,7 @@ on this machine with ngspice 45 and the kit ihp-sg13g2 under ``$PDK_ROOT``.
    * - ``python3 -m brila.design.characterise``
      - rewrites the device table brila/design/npn13g2_nx10.csv (section 5)
    * - ``make size``
-     - build/size/tfd_lna.json, the first sizing (section 6)
+     - build/size/tfd_lna.json, the sizing on drawn windings (section 6)
 
 2. Equations in code
 ====================
@@ -129,8 +129,8 @@ Each check is a test in tests/test_tfd.py.
 
 With a real follower the voltage reaching LA is s M / (1/g_m3 + s L2) per
 volt at the follower, ``feedback_transfer``. At the sizing point of section 6
-its magnitude is 0.101, against 1/n = 0.641 of Eq. 11, so the paper's r_EF
-of 26.0 ohm falls to 3.9 ohm once the transfer replaces 1/n.
+its magnitude is 0.087, against 1/n = 0.838 of Eq. 11, so the paper's r_EF
+of 41.0 ohm falls to 2.7 ohm once the transfer replaces 1/n.
 
 3. TFD paper recomputed
 =======================
@@ -515,49 +515,197 @@ R_S,opt. The VBIC model carries noise that the equations leave out, among it
 r_c and the substrate network. tests/test_size.py holds both within 25 % and
 15 %, and refuses twice or half the excess noise.
 
-6. First sizing
-===============
+6. Sizing
+=========
 
-``make size`` writes build/size/tfd_lna.json. It is a start point for the
-schematic study, not a signed-off value. The current comes from the DC
-budget, the coupling k 0.53 from the coupling that a stacked pair reaches at
-L2/L1 near 4, and the feedback factor k sqrt(L1/L2) of 0.18 from the
-linearity trade of the second operating-point probe. The windings are taken
-at a Q of 5 on TopMetal1, 8 on TopMetal2 and 10 for Lg until drawn values
-exist, and Cin is 15 pF.
+``make size`` runs ``python3 -m brila.design.size``, which writes
+build/size/tfd_lna.json and prints a summary. It sizes the stage on drawn
+windings and is a start point for the schematic, not a signed-off value.
+Every figure in this section comes from one run of ``make size`` on this
+machine.
+
+The sizing takes the inputs below. The device table is
+brila/design/npn13g2_nx10.csv at tt, and the match is made at 2.44 GHz.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 16 66
+   :widths: 40 25 35
+
+   * - Input
+     - Value
+     - Source
+   * - Supply current
+     - 5.1 mA
+     - DC budget, typical
+   * - I_C3 and bias current
+     - 0.3 mA and 0.3 mA
+     - DC budget
+   * - Q2, R_L
+     - 2 units of Nx 10, 146 ohm
+     - cascode and load
+   * - Q1 for T1 and the match
+     - 6 units of Nx 10
+     - the schematic's size
+   * - Lg's Q until its spiral is drawn
+     - 10
+     - assumed
+   * - First value of Cin
+     - 15 pF
+     - the schematic's value
+   * - Lg of the schematic
+     - 5.1 nH
+     - recentred by the schematic study
+   * - Transformer candidates
+     - the drawable rows
+     - brila/design/transformer_candidates.csv
+   * - S11 tie band
+     - 0.5 dB
+     - resolution of the nodal model's worst-corner S11
+   * - Spirals tried
+     - 3 to 5 turns, 6 to 12 um
+     - within 1 % of the target Lg
+
+For each drawable row of the candidate table, the sizing solves Cbe and Lg
+for 50 ohm at tt on the nodal model, with Lg at a Q of 10 and Cin at 15 pF.
+It then holds I_C1 and the elements and takes the greatest S11 over 2.40 to
+2.48 GHz at each of the five corners. The row with the least worst-corner
+S11 wins, except that rows within 0.5 dB of it are decided by the higher
+primary Q, because the nodal model does not resolve them more finely. The
+table has three drawable rows, each with a primary of 1 turn and a
+secondary of 2 turns, and they rate as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 14 16 10 16 10 12
+
+   * - Line
+     - Primary w, d (um)
+     - Secondary w, d (um)
+     - L1, L2 (nH)
+     - k
+     - r1, r2 (ohm)
+     - Q
+     - Worst S11 (dB)
+   * - 74
+     - 20, 205.8
+     - 8, 250
+     - 0.4918, 2.4113
+     - +0.5513
+     - 1.241, 5.304
+     - 6.085
+     - -16.60
+   * - 83
+     - 20, 205.8
+     - 10, 250
+     - 0.4995, 2.3365
+     - +0.5407
+     - 1.260, 4.351
+     - 6.089
+     - -16.66
+   * - 110
+     - 25, 195.8
+     - 10, 250
+     - 0.4556, 2.3406
+     - +0.5263
+     - 0.998, 4.360
+     - 7.008
+     - -16.57
+
+All three reach their worst S11 at fast_cold and lie within 0.09 dB of one
+another, so line 110, the row of highest primary Q, becomes T1. It is the
+library cell transformer_1to5. The sizing draws it again and traces it, and
+it stops if a traced value differs from the table's rounded one by more than
+0.2 %. The traced T1 has a feedback factor k sqrt(L1/L2) of 0.232.
+
+On the traced T1 the match gives a target Lg of 4.076 nH and a first Cbe of
+0.846 pF. For each of 3, 4 and 5 turns and widths of 6, 8, 10 and 12 um, at
+2.1 um spacing in an octagon, the sizing draws the spiral whose
+whole-micrometre inner diameter puts its traced l1 nearest the target. Of
+those within 1 % of the target it keeps the one of highest Q, omega l1 / r1
+at 2.44 GHz. It then holds that spiral's l1 and r1 and solves Cbe and Cin
+again for 50 ohm. The same search draws a second spiral for the Lg of 5.1 nH
+that the schematic study settled on. That spiral enters neither the match
+nor the corner figures below. The two spirals are given below, with the
+sizes of their netlist lines as the kit's deck reads them from the drawing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 11 17 11 11 9 25
+
+   * - Spiral
+     - Target (nH)
+     - Turns, w, inner d (um)
+     - l1 (nH)
+     - r1 (ohm)
+     - Q
+     - Netlist sizes
+   * - matched Lg
+     - 4.076
+     - 4, 12, 136
+     - 4.082
+     - 4.83
+     - 12.97
+     - w=12u s=2.1u d=220.6u nr_r=1
+   * - Lg of the schematic
+     - 5.100
+     - 5, 12, 108
+     - 5.121
+     - 5.59
+     - 14.04
+     - w=12u s=2.1u d=220.8u nr_r=1
+
+The 12 um width gives the highest Q at every turn count for both targets.
+For the matched Lg, 4 turns lead 5 turns by Q 12.97 against 12.90.
+
+The sizing ends with the element values below. Resistances are traced at
+27 degC and held at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 20 62
 
    * - Element
      - Value
-     - Equation
+     - Equation or rule
    * - I_C1
      - 4.5 mA
      - supply 5.1 mA less I_C3 0.3 mA and bias 0.3 mA
-   * - Q1
+   * - Q1 by Eq. 22
      - 4 units of Nx 10
-     - Eq. 22 iterated from Eq. 23 on the device table at tt, with r_EF
-       weighted by the follower-to-LA transfer; 4 units have their optimum
-       at 4.40 mA and 5 units at 5.42 mA
-   * - L1
-     - 0.45 nH
-     - low end of the drawn primary; Eq. 10 favours the smallest L1
+     - Eq. 22 iterated from Eq. 23 on the device table at tt, with r_EF of
+       Eq. 16 weighted by the follower-to-LA transfer of the drawn T1. Eq. 22
+       settles inside the table for 1 to 4 units, and 4 units have their
+       optimum nearest I_C1, at 4.47 mA.
+   * - Q1 for T1 and the match
+     - 6 units of Nx 10
+     - the schematic's size, 0.75 mA a unit
+   * - L1, r1
+     - 0.4556 nH, 0.998 ohm
+     - traced primary of transformer_1to5
    * - k
-     - +0.53
-     - drawn coupling, an input until the transformer model exists
-   * - L2
-     - 3.90 nH
-     - L1 (k / 0.18)^2
+     - +0.5263
+     - traced coupling of transformer_1to5
+   * - L2, r2
+     - 2.3406 nH, 4.360 ohm
+     - traced secondary of transformer_1to5
    * - Cbe
-     - 0.928 pF
-     - Re[Zin] = 50 ohm on the nodal model; Eq. 5 alone, less C_pi and
-       C_mu, gives 0.730 pF
+     - 0.797 pF
+     - Re[Zin] = 50 ohm on the nodal model with the traced windings and the
+       drawn Lg, solved together with Cin
    * - Lg
-     - 4.38 nH
-     - Im[Zin] = 0 on the nodal model; Eq. 4 with an ideal follower gives
-       3.62 nH, because the follower's 89 ohm weakens the feedback
+     - 4.082 nH, 4.83 ohm
+     - l1 and r1 of the drawn spiral of highest Q within 1 % of the matched
+       4.076 nH
+   * - Cin
+     - 34.8 pF
+     - Im[Zin] = 0 on the same model, solved together with Cbe from 15 pF
+
+The drawn Lg is 0.15 % above its target and has 4.83 ohm of loss against the
+6.25 ohm that Q 10 would give, and the second solve lowers Cbe by 49 fF.
+Cin's reactance at 2.44 GHz is only 4.3 ohm at 15 pF, and the 2.5 ohm that
+the second solve takes from it raises Cin to 34.8 pF. The schematic study
+recentred Lg to 5.1 nH and keeps Cin at 15 pF, so the schematic does not
+take the Lg and Cin of this table.
 
 With I_C1 held at 4.5 mA and the same elements, the stage gives the figures
 below at each corner. S11 is the greatest over 2.40 to 2.48 GHz and NF the
@@ -573,51 +721,54 @@ greatest over the band from the nodal noise model, with the source at 290 K.
      - NF (dB)
    * - tt
      - 50.0 + j0.0
-     - -33.1
-     - 1.28
+     - -33.9
+     - 0.95
    * - slow_cold
-     - 54.6 - j1.5
-     - -24.9
-     - 1.04
+     - 55.4 - j1.1
+     - -24.6
+     - 0.76
    * - slow_hot
-     - 43.1 + j5.3
-     - -19.2
-     - 1.70
+     - 42.1 + j5.9
+     - -18.3
+     - 1.31
    * - fast_cold
-     - 61.9 - j7.9
-     - -17.1
-     - 0.89
+     - 63.5 - j9.0
+     - -16.3
+     - 0.64
    * - fast_hot
-     - 46.7 + j0.4
-     - -27.2
-     - 1.44
+     - 46.4 - j0.4
+     - -26.9
+     - 1.08
 
-At tt the effective f_T is 20.4 GHz, Eq. 10's power gain 12.4 dB and the noise
-figure 1.25 dB at 2.44 GHz. Lg's loss makes the largest share of the added
-noise (0.139), ahead of Q1's collector shot noise (0.094) and r_b (0.048).
-Eq. 15 with the weighted r_EF of 3.9 ohm gives 1.29 dB, and with the paper's
-r_EF of 26.0 ohm 2.70 dB.
+At tt the 6 units of Q1 have a g_m of 0.153 S and a beta of 799, and with
+Cbe the effective f_T is 21.8 GHz. Eq. 10's power gain is 13.0 dB and the
+noise figure 0.93 dB at 2.44 GHz. Lg's loss makes the largest share of the
+added noise (0.100), ahead of Q1's collector shot noise (0.073), r_b (0.023),
+Q1's base shot noise (0.017) and the primary's loss (0.016). Eq. 15 with the
+weighted r_EF of 2.7 ohm gives 1.04 dB, and with the paper's r_EF of 41.0 ohm
+3.35 dB.
 
 Eq. 22 is solved for Q1 alone. Once Cbe holds f_T,eff where Eq. 5 puts it,
 the input capacitance grows in step with g_m, and Eq. 22 reduces to
 1 = sqrt(beta_F) (omega / omega_T,eff) (1 + 1 / (r_EF g_m)). Here
-sqrt(beta_F) omega / omega_T,eff is 3.4, so it has no root and cannot take
+sqrt(beta_F) omega / omega_T,eff is 3.2, so it has no root and cannot take
 Cbe in.
 
-The sizing departs from the plan's starting values. Eq. 22 asks a higher
-current density than the plan's 6 units at 0.75 mA, so Q1 has 4 units, and
-Cbe rises to 0.93 pF from the plan's 0.45 to 0.65 pF to hold f_T,eff where
-Eq. 5 puts it. The corner figures hold I_C1 and leave out the corners of
-Cbe and R_L, the input pad, the leads and the bias, so they are no margin
-against the rows of the specification.
+Eq. 22 alone asks a higher current density than 6 units at 0.75 mA and
+settles on 4 units, which the json reports as q1_units. The sizing matches
+with the schematic's 6 units all the same. Cbe at 0.80 pF lies above the
+starting range of 0.45 to 0.65 pF, because it holds f_T,eff where Eq. 5 puts
+it. The corner figures hold I_C1 and leave out the corners of Cbe and R_L,
+the capacitances of the traced windings, the input pad, the leads and the
+bias, so they are no margin against the rows of the specification.
 
 7. Not done in this study
 =========================
 
-The transformer's L1, L2 and k are inputs, not drawn candidates, because the
-lumped model of a drawn transformer does not exist yet. The design review's
-case R6, a table of drawn candidates, therefore stays open with the
-transformer. No schematic was simulated, and no figure here is measured on a
-circuit beyond the bare device. The device table holds one V_CE, and Q3 at
-0.3 mA in four units lies below its lowest current, so the follower's 1/g_m3
-takes g_m / I_C of the table's lowest current, 0.1 mA a unit.
+The sizing of section 6 takes T1 from the table of drawn candidates that the
+design review's case R6 asked for, but its nodal model leaves out the
+capacitances of the traced windings. No schematic was simulated for this
+study, and no figure here is measured on a circuit beyond the bare device.
+The device table holds one V_CE, and Q3 at 0.3 mA in four units lies below
+its lowest current, so the follower's 1/g_m3 takes g_m / I_C of the table's
+lowest current, 0.1 mA a unit.

@@ -209,7 +209,7 @@ XMLB   mb    mb    VCC   VCC  sg13_hv_pmos w=40u l=2u ng=2
 XMLA   eo    mb    VCC   VCC  sg13_hv_pmos w=40u l=2u ng=2
 XCC1   eo    n1    cap_cmim   w=80u l=80u
 XMP1   n1    eo    VCC   VCC  sg13_hv_pmos w=80u l=1u ng=4
-XRS    n1    VSS   VSS   rppd w=0.5u l=50u
+XRS    n1    VSS   VSS   rppd w=0.5u l=40u
 XRB1   n1    b1    VSS   rppd w=1u l=7.47u
 XCN1A  n1    VSS   cap_cmim   w=28u l=28u
 

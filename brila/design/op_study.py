@@ -32,7 +32,7 @@ MINUTES    = 30
 
 # Figures a run must print when its case names none for the bench
 DEFAULT_FIGURES = {
-    "op":          ("idd_ma", "vce_max_v"),
+    "op":          ("idd_ma", "vce_max_v", "vce1_v", "vce2_v"),
     "sp":          ("s11_max_db", "s21_min_db", "mu_min"),
     "noise":       ("nf_max_db",),
     "iip3":        ("iip3_dbm",),

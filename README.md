@@ -70,8 +70,9 @@ The table lists the targets of the Makefile.
 | `make` | install, draw, extract, size, and print the pair bench at the typical corner |
 | `make gds` | build/gds/CELL.gds and build/netlist/CELL.spice for every cell of brila/build.py |
 | `make extract` | build/extracted/CELL.spice for every npn13G2 cell, spiral and transformer |
-| `make size` | build/size/tfd_lna.json, the first sizing of the input stage |
+| `make size` | build/size/tfd_lna.json, the sizing of the input stage on the drawn windings |
 | `make study` | print the recomputed numbers of both papers and the bare device's noise |
+| `make op-study` | the study cases of the LNA's operating point (brila/design/op_study.toml) at five corners, into build/study/results.csv |
 | `make characterise` | rewrite the committed device table brila/design/npn13g2_nx10.csv |
 | `make lna` | `signoff run signoff/tfd_lna.toml`, the LNA's rows on its schematic |
 | `make check` | pytest, then the sign-off of the LNA and of the primitives |
