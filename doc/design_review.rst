@@ -10,12 +10,14 @@ Brila design review findings
 1. Scope
 ========
 
-This table follows the findings of the two reviews of the plan. The first
-review gave R1 to R9, and a later probe R10. The second review gave three cases, S1 to S3, which
-concern parts that are not drawn yet and were checked only with closed-form
-estimates, not by simulation. Each row names the fix taken into the design, or the reason
-for none, and the test or run that covers it. Where the part does not exist
-yet, the row names the issue or the pending row that will carry it.
+These tables follow the findings of the reviews of the plan. The first
+review gave R1 to R9, and a later probe R10. The second review gave three
+cases, S1 to S3, which concern parts that are not drawn yet and were checked
+only with closed-form estimates, not by simulation. The review of the
+revised operating point gave R11 to R13. Each row names the fix taken into
+the design, or the reason for none, and the test or run that covers it.
+Where the part does not exist yet, the row names the issue or the pending
+row that will carry it.
 
 2. First review
 ===============
@@ -59,11 +61,13 @@ below.
      - A plain replica base feed lets I_C1 follow beta.
      - major
      - Beta-compensated replica feed through N R_B.
-     - ``signoff run signoff/tfd_lna.toml`` on the schematic, op bench at
-       five corners (``doc/tfd_lna_schematic.rst`` section 8): I_C1 over
-       the replica's branch stays within 9.69 to 9.91, but I_C1 still
-       moves -15 % to +19 % with rsil's sheet spread, so the 10 % target
-       is not met yet.
+     - Attempt 1 of the schematic (``doc/tfd_lna_schematic.rst`` section
+       9) held I_C1 over the replica's branch within 9.69 to 9.91 at five
+       corners. Attempt 2 replaces the replica of Q1 with a
+       collector-current servo, which takes beta out of I_C1 altogether,
+       and the replica of Q3 keeps the feed through N R_B. I_C1 still
+       moves -15 % to +19 % with rsil's sheet spread, so the
+       10 % target is not met (section 8.6 there).
    * - R4
      - HBT mismatch is 10 % per instance, and the deck merges parallel
        units unless told not to.
@@ -80,11 +84,12 @@ below.
      - Operating point found at schematic level first; IIP3 bench with a
        fixed 5 ps step.
      - Attempt 1 of the schematic operating point
-       (``doc/tfd_lna_schematic.rst`` section 8): every binding row holds
-       on the schematic at five corners and 30 samples, IIP3 at least
-       -5.42 dBm and S21 at least 12.03 dB, without the pad, lead and
-       passive-corner cases. ``tests/test_iip3.py`` reads the cubic source
-       at -60 dBc with the bench's settings.
+       (``doc/tfd_lna_schematic.rst`` section 9) held every binding row on
+       the schematic, IIP3 at least -5.42 dBm and S21 at least 12.03 dB,
+       without the pad, lead and passive-corner cases. Attempt 2 (section
+       8 there) holds them with those cases in its study, IIP3 at least
+       -5.24 dBm and S21 at least 13.13 dB. ``tests/test_iip3.py``
+       reads the cubic source at -60 dBc with the bench's settings.
    * - R6
      - The assumed coupling of 0.85 to 0.92 cannot be drawn at L2/L1
        near 4.
@@ -93,13 +98,19 @@ below.
      - ``python3 -m brila.design.transformers`` writes the table of drawn
        candidates (``brila/design/transformer_candidates.csv``, section 8
        of ``doc/primitives.rst``). Three of 540 meet L1, L2, k, Q and the
-       10 GHz resonance, all with L2 near 2.4 nH. The LNA's schematic still
-       takes k = 0.53 at L2 3.9 nH until its second operating point.
+       10 GHz resonance, all with L2 near 2.4 nH. ``make size`` picks
+       among them, and the LNA's schematic takes the drawn
+       transformer_1to5 (L1 0.456 nH, L2 2.34 nH, k +0.526) from its
+       second operating point on.
    * - R7
      - Scaling one resistor removes only a quarter of the bias.
      - major
      - The fault patch cuts the mirror ratio to a quarter.
-     - The LNA's fault list, with the LNA.
+     - The fault bias_quartered of ``signoff/tfd_lna.toml``
+       (``tests/faults/bias_quartered.patch``) cuts the sink that sets the
+       servo's reference and the mirror to Q3's replica to a quarter of
+       their width. ``signoff run signoff/tfd_lna.toml`` finds it in
+       spec:s21 on the schematic at all five corners.
    * - R8
      - With Magic's default extraction the pair's offset is zero by
        construction, and Magic gives no wire resistance around an
@@ -167,7 +178,11 @@ rule is written into the pending row of that part.
      - Q3 is built from at least 4 unit instances, and S11 is held to
        -10 dB over the 30 mismatch samples as a row of the project's own
        configuration.
-     - Pending row ``tfd_lna:spec:s11_mismatch``.
+     - Q3 is four units of Nx 2 with a replica of four units. The own row
+       s11_mismatch holds S11 over the 30 samples on the schematic
+       (greatest -21.35 dB in ``signoff run signoff/tfd_lna.toml``), and
+       its pending row ``tfd_lna:spec:s11_mismatch`` waits for the
+       extraction.
    * - S3
      - Fixed winding resistors leave Q and noise figure optimistic at
        85 degC, where aluminium wiring has about 20 % more resistance than
@@ -182,6 +197,62 @@ rule is written into the pending row of that part.
        TopMetal1 3700 ppm/K at 27 degC), weighted by each winding's
        resistance, and the rows xfmr_1to5_q and xfmr_q read Q at
        each corner of ``signoff run signoff/primitives.toml``. The LNA's
-       schematic still holds its windings at their 27 degC resistance
-       (``tcr1=0``), and with the coefficients it would give S21 of
-       11.77 dB at slow_hot.
+       schematic carries the coefficients from its second operating point
+       on, and gives S21 of 13.13 dB at slow_hot with them.
+
+4. Review of the revised operating point
+========================================
+
+A later review reran the revised operating point of the plan with the
+corners of cap_cmim and rppd and found three cases. Each is covered by
+attempt 2 of the schematic's operating point (``doc/tfd_lna_schematic.rst``
+section 8).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R11
+     - S11 at fast_cold is -10.2 dB once Cbe and R_L take their bcs values
+       at -40 degC, and -9.4 dB with I_C1 10 % high. A 50 fF pad or 40 pH
+       and 0.3 ohm in Q1's emitter lead each cost more.
+     - major
+     - The match is recentred toward fast_cold. Q1 has six units, Cbe is
+       0.60 pF and Lg a drawn 5.1 nH spiral, set on a study whose cases add
+       a 50 or 80 fF pad, the emitter lead, I_C1 10 % high or low and all
+       of them together.
+     - ``make op-study`` on the schematic at five corners: the greatest
+       \|S11\| is -11.19 dB at fast_cold with the 80 fF pad, the lead
+       and I_C1 10 % high together, and -13.57 dB for the schematic
+       alone (slow_hot). The s11 row of ``signoff run
+       signoff/tfd_lna.toml`` on the schematic, and after extraction the
+       pending row ``tfd_lna:spec:s11``.
+   * - R12
+     - A replica of 4 x Nx 1 carries the whole 0.3 mA bias line, and its
+       mismatch puts the supply current's mean plus 3 sigma at 6.0 mA.
+     - major
+     - A collector-current servo holds the drop of half of R_L to a string
+       of the same rppd units carrying the reference, so I_C1 no longer
+       follows Q1's area or beta. The reference core has four and 32
+       instances. A larger replica was weighed and left, because Q1's own
+       six instances keep a floor of 4.1 % under any replica. The bias is
+       budgeted branch by branch and takes 0.271 mA at tt.
+     - The op bench over 30 samples in ``signoff run
+       signoff/tfd_lna.toml``: sigma 0.135 mA, mean plus 3 sigma
+       5.29 mA, and the idd and idd_mismatch rows. I_C1 still moves
+       from -15 % to +19 % over the corners with rsil's
+       sheet, against the 10 % target, which stays open.
+   * - R13
+     - The DC table did not fit 1.8 V at R_L 146 ohm, and VB2 a constant
+       drop under VCC leaves V_CE1 at 0.39 V at slow_cold.
+     - minor
+     - VB2 is QM's V_BE plus a constant drop above ground, and the DC
+       table is rewritten from the op bench.
+     - The op bench at five corners and the ic1_high case: V_CE1
+       0.480 V at slow_cold with I_C1 10 % high, V_CE2 0.616 V at
+       slow_hot, where R_L is at res wcs and 85 degC.
