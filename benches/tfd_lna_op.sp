@@ -27,7 +27,7 @@ let i_replica3  = (@n.xdut.xmp3.nsg13_hv_pmos[ids]) * 1000
 let i_cascode   = (@q.xdut.xqm.qnpn13g2[ic] + @q.xdut.xqm.qnpn13g2[ib] + @n.xdut.xmns.nsg13_hv_nmos[ids] + @q.xdut.xq2a.qnpn13g2[ib] + @q.xdut.xq2b.qnpn13g2[ib]) * 1000
 let i_sink      = (@n.xdut.xmpx.nsg13_hv_pmos[ids]) * 1000
 let i_core      = (@n.xdut.xmpa.nsg13_hv_pmos[ids] + @n.xdut.xmpb.nsg13_hv_pmos[ids]) * 1000
-let i_startup   = (@q.xdut.xqsu1.qnpn13g2[ic] + @q.xdut.xqsu2.qnpn13g2[ic] + @q.xdut.xqsu3.qnpn13g2[ic] + @q.xdut.xqsu4.qnpn13g2[ic] + @q.xdut.xqsu5.qnpn13g2[ic] + @q.xdut.xqsu6.qnpn13g2[ic] + @q.xdut.xqsu7.qnpn13g2[ic] + @q.xdut.xqsu8.qnpn13g2[ic]) * 1000
+let i_startup   = (@q.xdut.xqsu1.qnpn13g2[ic] + @q.xdut.xqsu2.qnpn13g2[ic] + @q.xdut.xqsu3.qnpn13g2[ic] + @q.xdut.xqsu4.qnpn13g2[ic]) * 1000
 let i_sum       = i_load + i_follower + i_servo + i_reference + i_replica3 + i_cascode + i_sink + i_core + i_startup
 
 * V_CE of every npn13G2 group

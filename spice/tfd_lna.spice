@@ -103,52 +103,24 @@ XQA1   na    na    VSS   VSS  npn13G2  Nx=1
 XQA2   na    na    VSS   VSS  npn13G2  Nx=1
 XQA3   na    na    VSS   VSS  npn13G2  Nx=1
 XQA4   na    na    VSS   VSS  npn13G2  Nx=1
-XQB01  pg    na    eb    VSS  npn13G2  Nx=1
-XQB02  pg    na    eb    VSS  npn13G2  Nx=1
-XQB03  pg    na    eb    VSS  npn13G2  Nx=1
-XQB04  pg    na    eb    VSS  npn13G2  Nx=1
-XQB05  pg    na    eb    VSS  npn13G2  Nx=1
-XQB06  pg    na    eb    VSS  npn13G2  Nx=1
-XQB07  pg    na    eb    VSS  npn13G2  Nx=1
-XQB08  pg    na    eb    VSS  npn13G2  Nx=1
-XQB09  pg    na    eb    VSS  npn13G2  Nx=1
-XQB10  pg    na    eb    VSS  npn13G2  Nx=1
-XQB11  pg    na    eb    VSS  npn13G2  Nx=1
-XQB12  pg    na    eb    VSS  npn13G2  Nx=1
-XQB13  pg    na    eb    VSS  npn13G2  Nx=1
-XQB14  pg    na    eb    VSS  npn13G2  Nx=1
-XQB15  pg    na    eb    VSS  npn13G2  Nx=1
-XQB16  pg    na    eb    VSS  npn13G2  Nx=1
-XQB17  pg    na    eb    VSS  npn13G2  Nx=1
-XQB18  pg    na    eb    VSS  npn13G2  Nx=1
-XQB19  pg    na    eb    VSS  npn13G2  Nx=1
-XQB20  pg    na    eb    VSS  npn13G2  Nx=1
-XQB21  pg    na    eb    VSS  npn13G2  Nx=1
-XQB22  pg    na    eb    VSS  npn13G2  Nx=1
-XQB23  pg    na    eb    VSS  npn13G2  Nx=1
-XQB24  pg    na    eb    VSS  npn13G2  Nx=1
-XQB25  pg    na    eb    VSS  npn13G2  Nx=1
-XQB26  pg    na    eb    VSS  npn13G2  Nx=1
-XQB27  pg    na    eb    VSS  npn13G2  Nx=1
-XQB28  pg    na    eb    VSS  npn13G2  Nx=1
-XQB29  pg    na    eb    VSS  npn13G2  Nx=1
-XQB30  pg    na    eb    VSS  npn13G2  Nx=1
-XQB31  pg    na    eb    VSS  npn13G2  Nx=1
-XQB32  pg    na    eb    VSS  npn13G2  Nx=1
+XQB1   pg    na    eb    VSS  npn13G2  Nx=4
+XQB2   pg    na    eb    VSS  npn13G2  Nx=4
+XQB3   pg    na    eb    VSS  npn13G2  Nx=4
+XQB4   pg    na    eb    VSS  npn13G2  Nx=4
+XQB5   pg    na    eb    VSS  npn13G2  Nx=4
+XQB6   pg    na    eb    VSS  npn13G2  Nx=4
+XQB7   pg    na    eb    VSS  npn13G2  Nx=4
+XQB8   pg    na    eb    VSS  npn13G2  Nx=4
 XR1    eb    VSS   VSS   rsil w=0.5u l=440u
 
 * --------------------------------------------------------------------------
 * Start-up
 * --------------------------------------------------------------------------
 XRSU   VCC   su    VSS   rppd w=0.5u l=389u
-XQSU1  su    na    VSS   VSS  npn13G2  Nx=1
-XQSU2  su    na    VSS   VSS  npn13G2  Nx=1
-XQSU3  su    na    VSS   VSS  npn13G2  Nx=1
-XQSU4  su    na    VSS   VSS  npn13G2  Nx=1
-XQSU5  su    na    VSS   VSS  npn13G2  Nx=1
-XQSU6  su    na    VSS   VSS  npn13G2  Nx=1
-XQSU7  su    na    VSS   VSS  npn13G2  Nx=1
-XQSU8  su    na    VSS   VSS  npn13G2  Nx=1
+XQSU1  su    na    VSS   VSS  npn13G2  Nx=2
+XQSU2  su    na    VSS   VSS  npn13G2  Nx=2
+XQSU3  su    na    VSS   VSS  npn13G2  Nx=2
+XQSU4  su    na    VSS   VSS  npn13G2  Nx=2
 XMSU   pg    su    VSS   VSS  sg13_hv_nmos w=2u l=1u ng=1
 
 * --------------------------------------------------------------------------
@@ -207,6 +179,9 @@ XRDA   ea    et    VSS   rppd w=0.5u l=100u
 XRDB   eb2   et    VSS   rppd w=0.5u l=100u
 XMLB   mb    mb    VCC   VCC  sg13_hv_pmos w=40u l=2u ng=2
 XMLA   eo    mb    VCC   VCC  sg13_hv_pmos w=40u l=2u ng=2
+* The loop is compensated from MP1's gate to its drain, which splits the
+* poles of eo and n1. A gate capacitor to VCC held MP1 off for 4 to 8 us
+* after the supply ramp while the pair's tail slewed it.
 XCC1   eo    n1    cap_cmim   w=80u l=80u
 XMP1   n1    eo    VCC   VCC  sg13_hv_pmos w=80u l=1u ng=4
 XRS    n1    VSS   VSS   rppd w=0.5u l=40u
