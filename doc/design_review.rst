@@ -88,7 +88,7 @@ below.
        the schematic, IIP3 at least -5.42 dBm and S21 at least 12.03 dB,
        without the pad, lead and passive-corner cases. Attempt 2 (section
        8 there) holds them with those cases in its study, IIP3 at least
-       -5.24 dBm and S21 at least 13.13 dB. ``tests/test_iip3.py``
+       -5.44 dBm and S21 at least 13.13 dB. ``tests/test_iip3.py``
        reads the cubic source at -60 dBc with the bench's settings.
    * - R6
      - The assumed coupling of 0.85 to 0.92 cannot be drawn at L2/L1
@@ -236,14 +236,15 @@ section 8).
      - A replica of 4 x Nx 1 carries the whole 0.3 mA bias line, and its
        mismatch puts the supply current's mean plus 3 sigma at 6.0 mA.
      - major
-     - A collector-current servo holds the drop of half of R_L to a string
-       of the same rppd units carrying the reference, so I_C1 no longer
-       follows Q1's area or beta. The reference core has four and 32
-       instances. A larger replica was weighed and left, because Q1's own
-       six instances keep a floor of 4.1 % under any replica. The bias is
-       budgeted branch by branch and takes 0.271 mA at tt.
+     - A collector-current servo holds the drop of half of R_L to a
+       string of the same rppd units carrying the reference, so I_C1 no
+       longer follows Q1's area or beta. The reference core has four
+       instances of Nx 1 and eight of Nx 4. A larger replica was weighed
+       and left, because Q1's own six instances keep a floor of 4.1 %
+       under any replica. The bias is budgeted branch by branch and takes
+       0.271 mA at tt.
      - The op bench over 30 samples in ``signoff run
-       signoff/tfd_lna.toml``: sigma 0.135 mA, mean plus 3 sigma
+       signoff/tfd_lna.toml``: sigma 0.136 mA, mean plus 3 sigma
        5.29 mA, and the idd and idd_mismatch rows. I_C1 still moves
        from -15 % to +19 % over the corners with rsil's
        sheet, against the 10 % target, which stays open.

@@ -125,22 +125,24 @@ that model_match will hold the layout to.
 4.1 Reference and sinks
 -----------------------
 
-A delta-V_BE core sets the reference current. QA (four units) and QB (32
-units) run at equal current from the sg13_hv_pmos mirror MPA and MPB, and
-R1 (rsil, 0.5 by 440 um, 6.0 kohm) carries delta-V_BE. rsil rises by about
-3100 ppm/K, which cancels most of the PTAT slope, so the reference is
-nearly flat with temperature and follows rsil's sheet spread of 14 % across
-the process corners. The kit draws a 10 % area spread for every npn13G2
-instance, so QA and QB are built from many instances. With one and eight,
-the reference alone gave the supply current a sigma of 0.30 mA over 30
-samples, with four and 32 it gives 0.135 mA (section 7).
+A delta-V_BE core sets the reference current. QA (four units of Nx 1) and QB
+(eight units of Nx 4) run at equal current from the sg13_hv_pmos mirror MPA
+and MPB, and R1 (rsil, 0.5 by 440 um, 6.0 kohm) carries delta-V_BE. rsil
+rises by about 3100 ppm/K, which cancels most of the PTAT slope, so the
+reference is nearly flat with temperature and follows rsil's sheet spread of
+14 % across the process corners. The kit draws a 10 % area spread for every
+npn13G2 instance, whatever its size, so QA and QB are split into several
+instances. With one QA and eight QB of Nx 1, the reference alone gave the
+supply current a sigma of 0.30 mA over 30 samples, and with four and 32 of
+Nx 1 it gave 0.135 mA. Four of Nx 1 and eight of Nx 4 give 0.136 mA (section
+7) with 24 devices fewer, which shortens the two-tone run.
 
 MPX copies the core current into the diode-connected sg13_hv_nmos MNX. The
 NMOS sinks MNR, MNT and MNS mirror it, for the servo's reference string,
 the servo's tail and the VB2 drop.
 
-The start-up branch is RSU (rppd, 200 kohm), eight npn13G2 sinks QSU
-mirrored from QA and an sg13_hv_nmos MSU. While the core is off, RSU turns
+The start-up branch is RSU (rppd, 200 kohm), four npn13G2 sinks QSU of
+Nx 2 mirrored from QA and an sg13_hv_nmos MSU. While the core is off, RSU turns
 MSU on and MSU pulls the PMOS gate down. Once QA conducts, QSU pulls MSU's
 gate to about 20 mV.
 
@@ -221,7 +223,7 @@ signoff/tfd_lna.toml``.
      - 0.014
      - XRM and MNR
    * - Replica of Q3 and both base feeds
-     - 0.138
+     - 0.139
      - MP3
    * - VB2
      - 0.029
@@ -439,7 +441,7 @@ The RF figures follow.
      - fast_hot
    * - s11_max_db (at most -10)
      - -24.76
-     - -17.76
+     - -17.77
      - -13.57
      - -14.86
      - -21.34
@@ -456,17 +458,17 @@ The RF figures follow.
      - 0.86
      - 1.64
    * - iip3_dbm (at least -10)
-     - -2.32
-     - -3.32
-     - -4.72
-     - -5.24
-     - -0.72
+     - -2.19
+     - -3.16
+     - -4.68
+     - -5.44
+     - -0.54
    * - IM3 at -40 dBm (dBc)
-     - -75.4
-     - -73.4
+     - -75.7
+     - -73.7
      - -70.6
-     - -69.5
-     - -78.6
+     - -69.1
+     - -78.9
    * - mu_min (at least 1)
      - 1.532
      - 1.553
@@ -511,14 +513,14 @@ The transient figures follow.
      - 2.35
      - 2.00
    * - startup vce_peak_v (at most 1.5)
-     - 1.349
-     - 1.398
-     - 1.293
+     - 1.348
+     - 1.396
+     - 1.291
      - 1.425
      - 1.330
    * - supply_step settle_us (at most 2)
      - 1.08
-     - 1.49
+     - 1.48
      - 1.62
      - 1.30
      - 0.88
@@ -526,7 +528,7 @@ The transient figures follow.
      - 1.351
      - 1.385
      - 1.275
-     - 1.427
+     - 1.426
      - 1.330
 
 7. Mismatch
@@ -546,41 +548,41 @@ benches. The table gives their spread.
      - Sigma
      - Mean plus 3 sigma
    * - idd_ma (at most 6.0 in every sample)
-     - 4.637
-     - 5.095
-     - 4.885
-     - 0.135
+     - 4.603
+     - 5.135
+     - 4.883
+     - 0.136
      - 5.290
    * - I_C1 (mA)
-     - 4.074
-     - 4.523
-     - 4.328
-     - 0.126
+     - 4.057
+     - 4.569
+     - 4.333
+     - 0.125
      - 4.707
    * - I_C3 (mA)
-     - 0.253
-     - 0.354
-     - 0.291
+     - 0.246
+     - 0.338
+     - 0.285
      - 0.023
-     - 0.359
+     - 0.353
    * - s21_min_db (at least 12)
-     - 15.06
-     - 15.57
-     - 15.36
+     - 15.07
+     - 15.61
+     - 15.35
      - 0.14
      - 15.79
    * - nf_max_db (at most 3)
-     - 1.353
-     - 1.378
-     - 1.366
-     - 0.007
-     - 1.386
+     - 1.352
+     - 1.379
+     - 1.365
+     - 0.006
+     - 1.384
    * - s11_max_db (own row, at most -10)
-     - -28.51
-     - -21.35
-     - -24.65
-     - 1.77
-     - -19.33
+     - -28.40
+     - -21.66
+     - -24.71
+     - 1.71
+     - -19.57
 
 The supply current's mean plus 3 sigma is 5.29 mA, under the 5.8 mA
 budgeted for it. What remains of its spread comes from the reference core,
@@ -668,7 +670,7 @@ keep S21 at slow_hot above 13 dB. The table gives the greatest in-band
      - -31.03
      - -20.10
      - -14.88
-     - -13.87
+     - -13.86
      - -18.88
    * - lead
      - -27.63
@@ -801,9 +803,9 @@ at 85 degC, which moves I_C1 by factors of 2.2 and 1.6. The floor of 4.1 %
 from Q1's own six instances stays in every replica feed.
 
 The servo takes Q1's area and beta out of I_C1. What remains is the
-reference (its core of four and 32 instances, the PMOS and NMOS mirrors),
+reference (its core of four and eight instances, the PMOS and NMOS mirrors),
 the ratio of 31 to ten rppd units and the pair's offset. Over 30 samples
-the supply current has a sigma of 0.135 mA and a mean plus 3 sigma of
+the supply current has a sigma of 0.136 mA and a mean plus 3 sigma of
 5.29 mA, so the servo is kept.
 
 8.5 DC operating point and V_CE
@@ -900,41 +902,95 @@ missing layout. The first table holds the DC figures of the op bench.
      - fast_cold
      - fast_hot
    * - idd_ma (at most 6.0)
-     - 4.994
-     - 4.261
-     - 4.359
-     - 5.637
-     - 5.933
+     - 4.885
+     - 4.144
+     - 4.305
+     - 5.544
+     - 5.806
    * - I_C1 (mA)
-     - 4.098
-     - 3.499
-     - 3.568
-     - 4.624
-     - 4.867
+     - 4.335
+     - 3.673
+     - 3.822
+     - 4.910
+     - 5.157
    * - I_C3 (mA)
-     - 0.277
-     - 0.236
+     - 0.284
      - 0.245
-     - 0.313
+     - 0.248
      - 0.330
-   * - V_CE1 (V)
-     - 0.622
-     - 0.500
-     - 0.530
-     - 0.681
-     - 0.748
-   * - V_CE2 (V)
-     - 0.538
-     - 0.615
-     - 0.566
-     - 0.558
-     - 0.448
+     - 0.336
+   * - V_CE1 (Q1) (V)
+     - 0.521
+     - 0.484
+     - 0.473
+     - 0.550
+     - 0.564
+   * - V_CE2 (Q2) (V)
+     - 0.640
+     - 0.638
+     - 0.616
+     - 0.689
+     - 0.631
+   * - V_CE3 (Q3) (V)
+     - 0.877
+     - 0.728
+     - 0.849
+     - 0.895
+     - 1.018
+   * - QA (V)
+     - 0.687
+     - 0.777
+     - 0.614
+     - 0.772
+     - 0.606
+   * - QB (V)
+     - 0.849
+     - 0.693
+     - 0.757
+     - 0.952
+     - 1.001
+   * - QSU (V)
+     - 0.023
+     - 0.020
+     - 0.026
+     - 0.021
+     - 0.025
+   * - replica of Q3 (V)
+     - 0.764
+     - 0.836
+     - 0.710
+     - 0.829
+     - 0.697
+   * - QC3 diodes (V)
+     - 0.780
+     - 0.849
+     - 0.725
+     - 0.844
+     - 0.718
+   * - QEA (V)
+     - 0.189
+     - 0.149
+     - 0.103
+     - 0.277
+     - 0.244
+   * - QEB (V)
+     - 0.257
+     - 0.217
+     - 0.201
+     - 0.329
+     - 0.303
+   * - QM (V)
+     - 1.340
+     - 1.363
+     - 1.243
+     - 1.423
+     - 1.328
    * - vce_max_v (at most 1.5)
-     - 0.881
-     - 0.866
-     - 0.851
-     - 0.951
-     - 1.021
+     - 1.340
+     - 1.363
+     - 1.243
+     - 1.423
+     - 1.328
 
 The RF figures follow.
 
@@ -949,53 +1005,53 @@ The RF figures follow.
      - fast_cold
      - fast_hot
    * - s11_max_db (at most -10)
-     - -20.74
-     - -17.04
-     - -11.64
-     - -16.87
-     - -23.08
+     - -24.76
+     - -17.77
+     - -13.57
+     - -14.86
+     - -21.34
    * - s21_min_db (at least 12)
-     - 14.30
-     - 14.31
-     - 12.03
-     - 16.44
-     - 14.66
+     - 15.35
+     - 15.55
+     - 13.13
+     - 17.46
+     - 15.50
    * - nf_max_db (at most 3)
-     - 1.71
-     - 1.52
-     - 2.41
-     - 1.17
-     - 1.82
+     - 1.37
+     - 1.04
+     - 2.01
+     - 0.86
+     - 1.64
    * - iip3_dbm (at least -10)
-     - -2.29
-     - -4.54
-     - -3.29
-     - -5.42
-     - -0.35
+     - -2.19
+     - -3.16
+     - -4.68
+     - -5.44
+     - -0.54
    * - IM3 at -40 dBm (dBc)
-     - -75.6
-     - -70.9
-     - -73.4
-     - -69.3
-     - -79.6
+     - -75.7
+     - -73.7
+     - -70.6
+     - -69.1
+     - -78.9
    * - mu_min (at least 1)
-     - 1.537
-     - 1.550
-     - 1.548
-     - 1.499
-     - 1.500
+     - 1.532
+     - 1.553
+     - 1.559
+     - 1.476
+     - 1.486
    * - s22_max_db (stretch, at most -10)
-     - -5.76
-     - -5.27
-     - -5.20
-     - -6.42
-     - -6.34
+     - -6.14
+     - -5.62
+     - -5.54
+     - -6.84
+     - -6.76
    * - s12_max_db (stretch, at most -30)
-     - -59.8
-     - -59.5
-     - -60.0
-     - -60.0
-     - -59.7
+     - -58.4
+     - -57.9
+     - -58.3
+     - -58.4
+     - -58.7
 
 The transient figures follow.
 
@@ -1010,35 +1066,35 @@ The transient figures follow.
      - fast_cold
      - fast_hot
    * - startup idd_ma (at least 2)
-     - 4.994
-     - 4.261
-     - 4.359
-     - 5.637
-     - 5.933
+     - 4.885
+     - 4.144
+     - 4.305
+     - 5.544
+     - 5.806
    * - startup settle_us (at most 5)
-     - 1.63
-     - 1.55
-     - 1.93
-     - 1.32
-     - 1.67
+     - 1.79
+     - 1.97
+     - 1.71
+     - 2.35
+     - 2.00
    * - startup vce_peak_v (at most 1.5)
-     - 1.152
-     - 1.237
-     - 1.164
-     - 1.120
-     - 1.067
+     - 1.348
+     - 1.396
+     - 1.291
+     - 1.425
+     - 1.330
    * - supply_step settle_us (at most 2)
-     - 0.299
-     - 0.338
-     - 0.335
-     - 0.263
-     - 0.258
+     - 1.08
+     - 1.48
+     - 1.62
+     - 1.30
+     - 0.88
    * - supply_step vce_peak_v (at most 1.5)
-     - 0.970
-     - 0.912
-     - 1.030
-     - 0.951
-     - 1.021
+     - 1.351
+     - 1.385
+     - 1.275
+     - 1.426
+     - 1.330
 
 9.3 Mismatch
 ------------
@@ -1175,7 +1231,7 @@ and the model rows (model_s21, model_nf) are not measured. Of the LNA's
 planted faults, bias_quartered is built. Its patch
 (tests/faults/bias_quartered.patch) cuts MNR and MP3 to a quarter of their
 width, and ``signoff run signoff/tfd_lna.toml`` finds it in spec:s21 at all
-five corners (S21 from -73.6 to 10.5 dB). The faults that need the layout
+five corners (S21 from -73.9 to 10.3 dB). The faults that need the layout
 (transformer_flipped, primary_halved, cascode_base_shorted) stay under
 faults: rows in signoff/pending. The targets of section 8.6 are not met.
 The extraction will add the emitter lead, the Lg to T1 coupling and the
@@ -1193,9 +1249,10 @@ build/signoff/tfd_lna/spec.
 
    signoff run signoff/tfd_lna.toml
 
-On this machine that run took 20 min 31 s of wall time, with the corners and
-samples run side by side on 8 cores. The study cases of section 8 come from
-the command below, which took 104 s and writes
+On this machine that run took 17 min 3 s of wall time on six cores
+(``taskset -c 2-7``), beside a CI run on the other two. One level of the
+two-tone bench took about 8 min there. The study cases of section 8 come
+from the command below, which took 90 s and writes
 build/study/results.csv.
 
 ::
