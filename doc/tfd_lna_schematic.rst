@@ -864,6 +864,10 @@ servo remains.
   the rows that this spread presses.
 - The servo's pair runs in soft saturation at the slow corners, with V_CE
   down to 0.10 V at slow_hot (section 4.2).
+- The supply step of 0.18 V in 10 ns lifts the supply current by up to
+  164 % of its final value at fast_cold for a few hundred nanoseconds, and
+  it swings down to 58 % under it before it settles. The step_settle row
+  holds at 1.30 us against 2 us there.
 
 9. Operating point, attempt 1
 =============================
