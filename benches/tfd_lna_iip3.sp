@@ -22,9 +22,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* The first 1.6 us settle and are not saved. The collector-current servo
-* answers the tones' onset with a ring that still lifted the free bins to
-* 28 dB under IM3 at fast_cold after 1.1 us.
+* The first 1.6 us settle and are not saved. After 1.1 us the
+* collector-current servo was still settling, and at fast_cold it left the
+* free bins only 27 to 29 dB under IM3.
 
 * Level 1, -40 dBm a tone
 tran 5p 1800n 1600n 5p
