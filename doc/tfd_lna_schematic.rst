@@ -304,11 +304,11 @@ script's tests hold it to.
 The IIP3 bench settles for 1.6 us at reltol 1e-6. With 100 ns of settling
 the bias of attempt 1 still drifted after the tones started, and the drift
 lifted the free bins beside the tones to -66 dBc, above IM3 at -40 dBm. The
-servo of attempt 2 is still settling after 1.1 us, which left the free
-bins 27 to 29 dB under IM3 at fast_cold, so the script called the intercept
+servo of attempt 2 is still settling after 1.1 us, which left the free bins
+27 to 29 dB under IM3 at fast_cold, so the script called the intercept
 undecided. Tones that rise over 500 ns left them 26 dB under it, so the
-settling does not come from the onset alone. After 1.6 us they lie more
-than 30 dB under IM3 at every corner. With reltol 1e-5 the solver's own floor sat
+settling does not come from the onset alone. After 1.6 us they lie more than
+30 dB under IM3 at every corner. With reltol 1e-5 the solver's own floor sat
 near -103 dBc. As a second simulation, the tt deck of the iip3 bench was run
 once on the schematic of attempt 1 with ``ngspice -b`` and a maximum step of
 1 ps in place of 5 ps, on the same output grid. The same bins then gave IM3
