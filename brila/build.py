@@ -10,7 +10,7 @@ import tomllib
 from pathlib import Path
 
 from brila import lumped, windings
-from brila.cells import guard_ring, npn_array, npn_pair, spiral, transformer
+from brila.cells import guard_ring, hv_mirror, npn_array, npn_pair, spiral, transformer
 
 TARGETS = Path(__file__).resolve().parent / "design" / "inductor_targets.toml"
 
@@ -49,6 +49,10 @@ CATALOGUE = {
     npn_array.name(4, 10):    (npn_array.build,  {"units": 4, "nx": 10}),
     npn_array.name(2, 10):    (npn_array.build,  {"units": 2, "nx": 10}),
     guard_ring.name(20, 10):  (guard_ring.build, {"inner_width": 20, "inner_height": 10}),
+    hv_mirror.name("nmos", 1): (hv_mirror.build, {"kind": "nmos", "factor": 1}),
+    hv_mirror.name("nmos", 4): (hv_mirror.build, {"kind": "nmos", "factor": 4}),
+    hv_mirror.name("pmos", 1): (hv_mirror.build, {"kind": "pmos", "factor": 1}),
+    hv_mirror.name("pmos", 4): (hv_mirror.build, {"kind": "pmos", "factor": 4}),
     "transformer_1to5":       (functools.partial(designed, transformer.build),
                                {"cell_name": "transformer_1to5", "primary_turns": 1,
                                 "secondary_turns": 2, "primary_width": 25,

@@ -50,6 +50,44 @@ def array(units: int, rows: int = 1) -> list:
     return ["A" * (units // rows)] * rows
 
 
+def ratio(units: int, factor: int, rows: int = 2) -> list:
+    """Device A of `units` units and B of `factor` times as many, in equal rows.
+
+    A 1:1 ratio takes the pair's pattern. Otherwise A's units are spread
+    evenly through each row, symmetric about its middle where the counts
+    allow; where they do not, the second row is the first turned end for
+    end, which puts both centroids on the array's centre.
+    """
+    check_integer("units", units, 1)
+    check_integer("factor", factor, 1)
+    check_integer("rows", rows, 1, 2)
+    if factor == 1:
+        return pair(units, rows)
+    total = units * (factor + 1)
+    if total % rows or units % rows:
+        raise ValueError(f"no common-centroid pattern holds 1:{factor} with {units} input "
+                         f"units in {rows} rows; units must be a multiple of {rows}")
+    length = total // rows
+    row = _spread(length, units // rows)
+    if row != row[::-1] and rows == 1:
+        raise ValueError(f"no common-centroid pattern holds 1:{factor} with {units} input "
+                         f"units in one row of {length}; use two rows")
+    return [row] if rows == 1 else [row, row[::-1]]
+
+
+def _spread(length: int, count: int) -> str:
+    """`count` A's evenly through a row of B's, mirrored about its middle."""
+    slots = ["B"] * length
+    half = count // 2
+    for index in range(half):
+        spot = int((index + 0.5) * length / count)
+        slots[spot] = "A"
+        slots[length - 1 - spot] = "A"
+    if count % 2:
+        slots[length // 2] = "A"
+    return "".join(slots)
+
+
 def with_dummies(pattern: list) -> list:
     """A dummy unit at each end of every row."""
     return [DUMMY + row + DUMMY for row in pattern]

@@ -12,9 +12,9 @@ from brila.cells import guard_ring, npn_array, npn_pair
 
 
 def _units(built):
-    """Drawn npn13G2 units and inductor markers, one netlist line each."""
+    """Drawn transistor units and inductor markers, one netlist line each."""
     units = [instance for instance in built.cell.each_inst()
-             if instance.cell.name.startswith("npn13G2")]
+             if instance.cell.name.startswith(("npn13G2", "nmosHV", "pmosHV"))]
     marker = built.layout.find_layer(*tech.layer("IND"))
     if marker is not None:
         units += list(built.cell.shapes(marker).each())

@@ -74,3 +74,46 @@ def test_array_refuses_uneven_rows():
 def test_centroid_of_missing_device_fails():
     with pytest.raises(ValueError, match="not in the pattern"):
         place.centroid(["AA"], "B")
+
+
+# --------------------------------------------------------------------------
+# Mirror ratios
+# --------------------------------------------------------------------------
+
+def test_one_to_one_ratio_is_the_pair_pattern():
+    assert place.ratio(4, 1) == ["ABBA", "BAAB"]
+
+
+def test_one_to_four_spreads_the_input_through_each_row():
+    assert place.ratio(2, 4) == ["BBABB", "BBABB"]
+    assert place.ratio(4, 4) == ["BBABBBBABB", "BBABBBBABB"]
+
+
+def test_counts_that_no_row_mirrors_turn_the_second_row_round():
+    pattern = place.ratio(2, 3)
+    assert pattern == ["BBAB", "BABB"]
+    assert pattern[1] == pattern[0][::-1]
+
+
+@pytest.mark.parametrize("units, factor", [(1, 4), (3, 2), (5, 8)])
+def test_odd_input_units_in_two_rows_are_refused(units, factor):
+    with pytest.raises(ValueError, match="no common-centroid pattern"):
+        place.ratio(units, factor, 2)
+
+
+def test_one_row_that_cannot_mirror_is_refused():
+    with pytest.raises(ValueError, match="one row"):
+        place.ratio(1, 3, rows=1)
+
+
+@pytest.mark.parametrize("units", [2, 4, 6])
+@pytest.mark.parametrize("factor", range(1, 9))
+def test_ratio_centroids_within_half_a_pitch(units, factor):
+    pattern = place.with_dummies(place.ratio(units, factor))
+    centre = place.centre(pattern)
+    counts = {device: sum(row.count(device) for row in pattern) for device in "AB"}
+    assert counts == {"A": units, "B": units * factor}
+    for device in ("A", "B"):
+        x, y = place.centroid(pattern, device)
+        assert abs(x - centre[0]) <= 0.5
+        assert abs(y - centre[1]) <= 0.5

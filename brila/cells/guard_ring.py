@@ -1,7 +1,11 @@
 # ==========================================================================
 # guard_ring.py  ptap substrate ring around an inner box
 # ==========================================================================
-"""Closed ring of Activ, pSD, Cont and Metal1 around a given inner box."""
+"""Closed ring of Activ, Cont and Metal1 around a given inner box.
+
+A ptap ring carries pSD and ties the substrate. An ntap ring is N+ Activ
+in an NWell that fills the ring and its hole, and ties that well.
+"""
 
 import klayout.db as db
 
@@ -10,6 +14,7 @@ from brila.cells.built import Built
 
 WIDTH = 0.80                # Activ and Metal1 width of each side, um
 PORT = "SUB"
+KINDS = ("ptap", "ntap")
 
 
 # --------------------------------------------------------------------------
@@ -47,13 +52,17 @@ def check(inner_width: float, inner_height: float, width: float) -> None:
 # --------------------------------------------------------------------------
 
 def draw(drawing: route.Drawing, inner: db.DBox, width: float = WIDTH,
-         opening: float = 0.0) -> db.DBox:
+         opening: float = 0.0, kind: str = "ptap") -> db.DBox:
     """Draw the ring around `inner` and return its outer box.
 
     An opening cuts the top side at its middle, for a ring around an
     inductor, where a closed ring would be a shorted turn.
     """
     check(inner.width(), inner.height(), width)
+    if kind not in KINDS:
+        raise ValueError(f"kind must be one of {', '.join(KINDS)}, got {kind!r}")
+    if opening and kind == "ntap":
+        raise ValueError("an ntap ring is drawn closed; opening must be 0")
     if opening and not minimum_opening() <= opening <= inner.width() / 2:
         raise ValueError(f"opening must be from {minimum_opening()} to "
                          f"{inner.width() / 2} um, got {opening}")
@@ -65,9 +74,14 @@ def draw(drawing: route.Drawing, inner: db.DBox, width: float = WIDTH,
     ring = _ring(drawing.layout, outer, inner) - _slot(drawing.layout, slot, opening)
     drawing.region("Activ", ring)
     drawing.region("Metal1", ring)
-    drawing.region("pSD", _ring(drawing.layout, outer.enlarged(implant, implant),
-                                inner.enlarged(-implant, -implant))
-                   - _slot(drawing.layout, slot.enlarged(-implant, 0), opening))
+    if kind == "ptap":
+        drawing.region("pSD", _ring(drawing.layout, outer.enlarged(implant, implant),
+                                    inner.enlarged(-implant, -implant))
+                       - _slot(drawing.layout, slot.enlarged(-implant, 0), opening))
+    else:
+        well = outer.enlarged(tech.rule("NW_e"), tech.rule("NW_e"))
+        drawing.region("NWell", db.Region(well.to_itype(drawing.layout.dbu))
+                       - _slot(drawing.layout, slot, opening))
 
     # Contacts, one array per side, two on a cut top side
     rule = route.contact_rule()
@@ -94,9 +108,10 @@ def _slot(layout: db.Layout, slot: db.DBox, opening: float) -> db.Region:
     return db.Region(slot.to_itype(layout.dbu)) if opening else db.Region()
 
 
-def label(drawing: route.Drawing, inner: db.DBox, width: float = WIDTH) -> None:
-    """The SUB pin on the ring's left side, level with the inner box's bottom."""
-    drawing.label("Metal1", PORT, db.DBox(inner.left - width, inner.bottom,
+def label(drawing: route.Drawing, inner: db.DBox, width: float = WIDTH,
+          port: str = PORT) -> None:
+    """The ring's pin on its left side, level with the inner box's bottom."""
+    drawing.label("Metal1", port, db.DBox(inner.left - width, inner.bottom,
                                           inner.left, inner.bottom + width))
 
 
