@@ -9,12 +9,22 @@ here with a LayoutToNetlist over Metal1 to TopMetal2 of the flattened GDS,
 and each terminal is tied to that metal by geometry. The terminal's Cont or
 EmWind cuts inside the device outline are its contact area.
 
+The deck reports an sg13_hv_nmos or sg13_hv_pmos finger by finger, so the
+fingers whose diffusions overlap are joined into one unit with w the sum of
+their widths and ng their count. Source and drain land on the Cont cuts of
+their diffusions, and the gate on the Cont cuts of the GatPoly that carries
+its fingers, wherever that poly leads. The body of an nmos is the substrate
+node, and the body of a pmos is the node of its NWell's ntap net. Units
+that share a diffusion are read as one unit.
+
 Resistance comes from klayout.pex with the ITF's sheet and via values.
 Capacitance is plate and edge fringe to the substrate, sidewall coupling on
 one layer and overlap between layers, from the ITF's heights and
 permittivities. Each capacitor sits at the node of its net nearest the shape.
 Diffusion and poly shield nothing, and the fringe from one layer to another
-is left out, so the coupling between stacked nets reads low.
+is left out, so the coupling between stacked nets reads low. The resistance
+of a MOS gate's poly lead, of the diffusions and of the NWell is not
+modelled, and the gate's poly and the diffusions carry no wire capacitance.
 """
 
 import argparse
@@ -28,7 +38,7 @@ from pathlib import Path
 import klayout.db as db
 import klayout.pex as pex
 
-from brila import lumped, tech, windings
+from brila import lumped, model_match, tech, windings
 from brila.gds import GdsError, read as read_gds
 from brila.tech import EPSILON_0, FRINGE_FACTOR, FRINGE_POWER, DielectricStack
 
@@ -48,9 +58,11 @@ SPACING_RULES = {
 
 # Terminal order of the schematic's call, by device class
 TERMINALS = {
-    "npn13g2":   ("C", "B", "E", "S"),
-    "inductor":  ("inductor_1", "inductor_2", "inductor_sub"),
-    "inductor3": ("inductor3_1", "inductor3_2", "inductor3_3", "inductor3_sub"),
+    "npn13g2":      ("C", "B", "E", "S"),
+    "inductor":     ("inductor_1", "inductor_2", "inductor_sub"),
+    "inductor3":    ("inductor3_1", "inductor3_2", "inductor3_3", "inductor3_sub"),
+    "sg13_hv_nmos": ("D", "G", "S", "B"),
+    "sg13_hv_pmos": ("D", "G", "S", "B"),
 }
 
 # Inductors: the deck's class, the schematic's model and the size parameters
@@ -59,8 +71,23 @@ INDUCTORS = {
     "inductor3": "inductor3",
 }
 INDUCTOR_SIZES = ("w", "s", "d", "nr_r")
-SUBSTRATE_TERMINALS = ("S", "inductor_sub", "inductor3_sub")
 MARKER = "IND"
+
+# The terminal on the substrate, and the one on an NWell, by device class.
+# An npn's S is its substrate, a MOS's S its source.
+SUBSTRATE_TERMINALS = {
+    "npn13g2":      "S",
+    "inductor":     "inductor_sub",
+    "inductor3":    "inductor3_sub",
+    "sg13_hv_nmos": "B",
+}
+WELL_TERMINALS = {
+    "sg13_hv_pmos": "B",
+}
+
+# MOS classes of the deck, reported one finger at a time
+MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
+MOS_DIFFUSIONS = ("S", "D")
 
 # The cut that lands each terminal on Metal1, and whether it lies over the
 # base block. A terminal not listed, such as the substrate, has no contact.
@@ -76,6 +103,9 @@ BASE_BLOCK = "nSD.block"
 # A substrate tap is a Cont on p+ Activ outside any well and any device.
 TAP_LAYERS = ("Cont", "Activ", "pSD")
 TAP_EXCLUDED = "NWell"
+
+# A well tap is a Cont on n+ Activ inside the NWell, off GatPoly.
+WELL_TAP_EXCLUDED = ("pSD", "nSD.block", "GatPoly")
 
 
 class ExtractError(RuntimeError):
@@ -217,12 +247,16 @@ class Device:
     outline: db.Box
     name: str = ""
     nodes: dict = field(default_factory=dict)   # terminal -> (net key, port group)
-    sizes: dict = field(default_factory=dict)   # an inductor's w, s, d and nr_r
+    sizes: dict = field(default_factory=dict)   # an inductor's w, s, d and nr_r, a MOS's w, l, ng
     shapes: dict = field(default_factory=dict)  # terminal -> Region of its port shape
 
     @property
     def inductor(self) -> bool:
         return self.model.lower() in INDUCTORS
+
+    @property
+    def mos(self) -> bool:
+        return self.model.lower() in MOS
 
     @property
     def schematic_model(self) -> str:
@@ -243,8 +277,9 @@ def read_devices(database: Path, netlist: Path, cell: str) -> list:
         raise ExtractError(f"the deck's netlist of {cell} keeps subcircuits, "
                            "and only a flat device list can be matched")
 
-    devices = []
+    devices, fingers, counted = [], [], 0
     for device in circuit.each_device():
+        counted += 1
         model = device.device_class().name
         if model.lower() not in TERMINALS:
             raise ExtractError(f"the layout holds a {model}, which the extractor cannot connect")
@@ -254,7 +289,7 @@ def read_devices(database: Path, netlist: Path, cell: str) -> list:
             if net is None:
                 raise ExtractError(f"terminal {definition.name} of a {model} is unconnected")
             nets[definition.name] = net.name or net.expanded_name()
-            if definition.name in SUBSTRATE_TERMINALS:
+            if SUBSTRATE_TERMINALS.get(model.lower()) == definition.name:
                 continue
             shapes[definition.name] = db.Region()
             for reference in net.each_terminal():
@@ -266,14 +301,80 @@ def read_devices(database: Path, netlist: Path, cell: str) -> list:
         if model.lower() in INDUCTORS:
             sizes = {name: device.parameter(name) for name in INDUCTOR_SIZES}
             devices.append(Device(model, nets, 1, outline, sizes=sizes, shapes=shapes))
+        elif model.lower() in MOS:
+            sizes = {name: device.parameter(name) for name in ("W", "L")}
+            fingers.append(Device(model, nets, 1, outline, sizes=sizes, shapes=shapes))
         else:
             devices.append(Device(model, nets, int(round(device.parameter("Nx"))), outline))
+    devices += mos_units(fingers, lvs.internal_layout().dbu)
 
     written = _device_lines(netlist)
-    if written != len(devices):
+    if written != counted:
         raise ExtractError(f"the deck's {netlist.name} holds {written} devices, "
-                           f"its lvsdb {len(devices)}")
+                           f"its lvsdb {counted}")
     return devices
+
+
+def mos_units(fingers: list, dbu: float) -> list:
+    """Units of fingers whose diffusions overlap, each a Device with w, l and ng."""
+    groups = []                 # [diffusion Region, fingers]
+    for finger in fingers:
+        diffusion = db.Region()
+        for terminal in MOS_DIFFUSIONS:
+            diffusion += finger.shapes[terminal]
+        joined = [group for group in groups
+                  if group[1][0].model == finger.model and not (group[0] & diffusion).is_empty()]
+        merged = [diffusion, [finger]]
+        for group in joined:
+            merged[0] += group[0]
+            merged[1] += group[1]
+            groups.remove(group)
+        groups.append(merged)
+
+    units = []
+    for _, members in groups:
+        members.sort(key=lambda finger: (finger.outline.center().x, finger.outline.center().y))
+        first = members[0]
+        outline = db.Box()
+        for finger in members:
+            outline += finger.outline
+        where = _where(outline, dbu)
+        lengths = sorted({round(finger.sizes["L"] / tech.grid()) for finger in members})
+        if len(lengths) > 1:
+            raise ExtractError(f"the {first.model} unit at {where} has fingers of "
+                               f"{len(lengths)} lengths")
+        for terminal in ("G", "B"):
+            names = sorted({finger.nets[terminal] for finger in members})
+            if len(names) > 1:
+                raise ExtractError(f"the {first.model} unit at {where} has its {terminal} "
+                                   f"fingers on nets {' and '.join(names)}")
+
+        # Both diffusions of every finger carry the unit's two nets, which the
+        # deck names S and D in either order.
+        pair = {first.nets[terminal] for terminal in MOS_DIFFUSIONS}
+        for finger in members:
+            if {finger.nets[terminal] for terminal in MOS_DIFFUSIONS} != pair:
+                raise ExtractError(f"the {first.model} unit at {where} has a finger on "
+                                   f"{' and '.join(sorted(pair))} and one on "
+                                   f"{finger.nets['S']} and {finger.nets['D']}")
+        diffusions = defaultdict(db.Region)
+        for finger in members:
+            for terminal in MOS_DIFFUSIONS:
+                diffusions[finger.nets[terminal]] += finger.shapes[terminal]
+        shapes = {terminal: diffusions[first.nets[terminal]].merged()
+                  for terminal in MOS_DIFFUSIONS}
+        for terminal in ("G", "B"):
+            if terminal in first.shapes:
+                shapes[terminal] = db.Region()
+                for finger in members:
+                    shapes[terminal] += finger.shapes[terminal]
+                shapes[terminal].merge()
+
+        sizes = {"w": sum(finger.sizes["W"] for finger in members),
+                 "l": first.sizes["L"], "ng": len(members)}
+        nets = {terminal: first.nets[terminal] for terminal in TERMINALS[first.model.lower()]}
+        units.append(Device(first.model, nets, 1, outline, sizes=sizes, shapes=shapes))
+    return units
 
 
 def _device_lines(netlist: Path) -> int:
@@ -397,6 +498,39 @@ def contact_areas(layout: db.Layout, top: db.Cell, device: Device) -> dict:
     return found
 
 
+def drawn(layout: db.Layout, top: db.Cell, name: str) -> db.Region:
+    return db.Region(top.begin_shapes_rec(layer_index(layout, name)))
+
+
+def mos_contacts(layout: db.Layout, top: db.Cell, device: Device, layers: dict) -> dict:
+    """Terminal -> Region of the Cont cuts of a MOS unit's D, G and S.
+
+    `layers` holds the merged Cont, Activ and GatPoly of the cell.
+    """
+    where = _where(device.outline, layout.dbu)
+    cuts, activ, poly = layers["Cont"], layers["Activ"], layers["GatPoly"]
+    found = {}
+
+    # Source and drain, on Activ beside the gate
+    beside = cuts.inside(activ.interacting(device.shapes["S"])).not_interacting(poly)
+    for terminal in MOS_DIFFUSIONS:
+        found[terminal] = beside.interacting(device.shapes[terminal])
+        if found[terminal].is_empty():
+            raise ExtractError(f"a {device.model} at {where} has no Cont on the "
+                               f"diffusion of its {terminal} terminal")
+
+    # Gate, along every finger's poly to its Cont off Activ
+    leads = poly.interacting(device.shapes["G"])
+    found["G"] = db.Region()
+    for lead in leads.each():
+        landed = cuts.interacting(db.Region(lead)).not_interacting(activ)
+        if landed.is_empty():
+            raise ExtractError(f"the gate poly of a {device.model} at {where} reaches "
+                               "no Cont")
+        found["G"] += landed
+    return found
+
+
 def lead_contacts(metal: Metal, device: Device) -> dict:
     """Terminal -> (metal, Region) where the lead meets each port shape.
 
@@ -431,6 +565,10 @@ def collect_nets(metal: Metal, devices: list, schematic: Schematic) -> dict:
     layout, top, metal1 = metal.layout, metal.top, metal.metals["Metal1"]
     nets = {}                   # cluster id -> Net
     deck_names = defaultdict(set)
+    groups = {}                 # (cluster id, layer, cuts) -> port group
+    layers = {}
+    if any(device.mos for device in devices):
+        layers = {name: drawn(layout, top, name).merged() for name in ("Cont", "Activ", "GatPoly")}
 
     def net_for(found) -> Net:
         if found.cluster_id not in nets:
@@ -454,6 +592,9 @@ def collect_nets(metal: Metal, devices: list, schematic: Schematic) -> dict:
         where = _where(device.outline, layout.dbu)
         if device.inductor:
             contacts = lead_contacts(metal, device)
+        elif device.mos:
+            contacts = {terminal: ("Metal1", cuts) for terminal, cuts
+                        in mos_contacts(layout, top, device, layers).items()}
         else:
             contacts = {terminal: ("Metal1", cuts)
                         for terminal, cuts in contact_areas(layout, top, device).items()}
@@ -473,11 +614,18 @@ def collect_nets(metal: Metal, devices: list, schematic: Schematic) -> dict:
             key = owners.pop()
             net = nets[key]
             deck_names[key].add(device.nets[terminal])
-            net.groups.append(None)
-            group = len(net.groups) - 1
-            for polygon in _convex(cuts & net.shapes[index]):
-                net.ports.append(Port(group, index, [polygon], polygon.bbox().center()))
-            device.nodes[terminal] = (key, group)
+
+            # Terminals on the same cuts, such as a dummy's drain and source or
+            # two units on one gate poly, share one port group.
+            signature = (key, index, tuple(sorted(str(polygon) for polygon
+                                                  in cuts.each_merged())))
+            if signature not in groups:
+                net.groups.append(None)
+                groups[signature] = len(net.groups) - 1
+                for polygon in _convex(cuts & net.shapes[index]):
+                    net.ports.append(Port(groups[signature], index, [polygon],
+                                          polygon.bbox().center()))
+            device.nodes[terminal] = (key, groups[signature])
 
     # Net names, labels first
     for key, net in nets.items():
@@ -524,6 +672,32 @@ def tap_nets(metal: Metal, devices: list, nets: dict) -> list:
         if net is not None and net.cluster_id in nets:
             found.add(nets[net.cluster_id].name)
     return sorted(found)
+
+
+def check_wells(metal: Metal, devices: list, nets: dict) -> None:
+    """Every NWell body reaches the metal of its deck net through a well tap."""
+    wanted = [device for device in devices if device.model.lower() in WELL_TERMINALS]
+    if not wanted:
+        return
+    layout, top = metal.layout, metal.top
+    wells = drawn(layout, top, "NWell").merged()
+    taps = drawn(layout, top, "Activ") & wells
+    for name in WELL_TAP_EXCLUDED:
+        taps -= drawn(layout, top, name)
+    cuts = drawn(layout, top, "Cont").inside(taps)
+
+    for device in wanted:
+        terminal = WELL_TERMINALS[device.model.lower()]
+        name = terminal_net(device, terminal, nets)
+        reached = set()
+        for polygon in cuts.inside(wells.interacting(device.shapes[terminal])).each():
+            found = metal.net_at("Metal1", polygon.bbox().center())
+            if found is not None and found.cluster_id in nets:
+                reached.add(nets[found.cluster_id].name)
+        if name not in reached:
+            raise ExtractError(f"the NWell of a {device.model} at "
+                               f"{_where(device.outline, metal.dbu)} reaches its net {name} "
+                               "through no ntap Cont")
 
 
 # --------------------------------------------------------------------------
@@ -578,36 +752,122 @@ def trace_inductors(layout: db.Layout, top: db.Cell, devices: list) -> dict:
 # Device names
 # --------------------------------------------------------------------------
 
-def name_devices(devices: list, nets: dict, schematic: Schematic) -> None:
+def name_devices(devices: list, nets: dict, schematic: Schematic, dbu: float) -> None:
     """Give each device the name of a schematic call on the same nets.
 
     Calls on the same nets take their names in layout order, rows bottom up
     and each row left to right, which is the order the generators number in.
+    A MOS call matches a unit on the same nets with its drain and source in
+    either order, and the unit takes the call's order. Its sizes must agree.
     """
     wanted = defaultdict(list)
     for call in schematic.calls:
+        model = call.model.lower()
+        if model in MOS:
+            if len(call.nets) != len(TERMINALS[model]):
+                raise ExtractError(f"schematic call {call.name} has {len(call.nets)} nets, "
+                                   f"a {model} {len(TERMINALS[model])}")
+            drain, gate, source, body = call.nets
+            key = (model, (gate, body) + tuple(sorted((drain, source))), 0)
+            wanted[key].append((call_sizes(call), call))
+            continue
         text = call.parameters.get("Nx", call.parameters.get("nx", "1"))
         try:
             nx = int(float(text))
         except ValueError:
             raise ExtractError(f"schematic call {call.name} has Nx={text}") from None
-        wanted[(call.model.lower(), tuple(call.nets), nx)].append(call.name)
+        wanted[(model, tuple(call.nets), nx)].append((None, call))
 
     found = defaultdict(list)
     for device in devices:
-        names = tuple(terminal_net(device, terminal, nets)
-                      for terminal in TERMINALS[device.model.lower()])
-        found[(device.schematic_model, names, device.nx)].append(device)
+        names = {terminal: terminal_net(device, terminal, nets)
+                 for terminal in TERMINALS[device.model.lower()]}
+        if device.mos:
+            key = (device.schematic_model, (names["G"], names["B"])
+                   + tuple(sorted((names["D"], names["S"]))), 0)
+        else:
+            key = (device.schematic_model, tuple(names.values()), device.nx)
+        found[key].append(device)
 
     for key in sorted(set(wanted) | set(found)):
         model, names, nx = key
         have, want = found.get(key, []), wanted.get(key, [])
+        if len(have) != len(want) and model in MOS:
+            raise ExtractError(f"the layout holds {len(have)} {model} with gate {names[0]} "
+                               f"and body {names[1]} on {names[2]} and {names[3]}, "
+                               f"the schematic {len(want)}")
         if len(have) != len(want):
             raise ExtractError(f"the layout holds {len(have)} {model} Nx={nx} on "
                                f"{' '.join(names)}, the schematic {len(want)}")
-        have.sort(key=lambda device: (device.outline.center().y, device.outline.center().x))
-        for device, name in zip(have, want):
-            device.name = name
+        if model in MOS:
+            have.sort(key=lambda device: (_size_key(device.sizes),
+                                          device.outline.center().y, device.outline.center().x))
+            want.sort(key=lambda item: _size_key(item[0]))
+        else:
+            have.sort(key=lambda device: (device.outline.center().y, device.outline.center().x))
+        for device, (sizes, call) in zip(have, want):
+            device.name = call.name
+            if device.mos:
+                _match_sizes(device, sizes, call, dbu)
+                _orient(device, call, nets)
+
+
+def call_sizes(call: Call) -> dict:
+    """w and l in um and ng of a MOS call."""
+    parameters = {key.lower(): value for key, value in call.parameters.items()}
+    sizes = {}
+    for name in ("w", "l"):
+        if name not in parameters:
+            raise ExtractError(f"schematic call {call.name} gives no {name}")
+        try:
+            sizes[name] = model_match.number(parameters[name]) * 1e6
+        except ValueError:
+            raise ExtractError(f"schematic call {call.name} has "
+                               f"{name}={parameters[name]}") from None
+    text = parameters.get("ng", "1")
+    try:
+        sizes["ng"] = int(text)
+    except ValueError:
+        raise ExtractError(f"schematic call {call.name} has ng={text}") from None
+    if sizes["ng"] < 1 or sizes["w"] <= 0 or sizes["l"] <= 0:
+        raise ExtractError(f"schematic call {call.name} has w={parameters['w']} "
+                           f"l={parameters['l']} ng={text}")
+    return sizes
+
+
+def _size_key(sizes: dict) -> tuple:
+    step = tech.grid()
+    return (round(sizes["w"] / step), round(sizes["l"] / step), sizes["ng"])
+
+
+def mos_settings(sizes: dict) -> str:
+    """w, l and ng as the generators write them, in um with a u suffix."""
+    step = tech.grid()
+    width, length = (round(sizes[name] / step) * step for name in ("w", "l"))
+    return f"w={width:.6g}u l={length:.6g}u ng={sizes['ng']}"
+
+
+def _match_sizes(device: Device, sizes: dict, call: Call, dbu: float) -> None:
+    # Drawn sizes sit on the grid, so half a step separates rounding from a
+    # real difference.
+    step = tech.grid()
+    same = (abs(device.sizes["w"] - sizes["w"]) < step / 2
+            and abs(device.sizes["l"] - sizes["l"]) < step / 2
+            and device.sizes["ng"] == sizes["ng"])
+    if not same:
+        raise ExtractError(f"{call.name} is a {device.schematic_model} "
+                           f"{mos_settings(sizes)} in the schematic, the layout's unit at "
+                           f"{_where(device.outline, dbu)} on its nets has "
+                           f"{mos_settings(device.sizes)}")
+
+
+def _orient(device: Device, call: Call, nets: dict) -> None:
+    """Swap the unit's drain and source where the call names them the other way."""
+    drain = terminal_net(device, "D", nets)
+    if drain == call.nets[0]:
+        return
+    for table in (device.nets, device.nodes, device.shapes):
+        table["D"], table["S"] = table["S"], table["D"]
 
 
 def terminal_net(device: Device, terminal: str, nets: dict) -> str:
@@ -832,7 +1092,8 @@ def extract(cell: str, gds: Path, schematic_path: Path, work: Path) -> Result:
                if not any(port in net.groups for net in nets.values())]
     if missing:
         raise ExtractError(f"ports {' '.join(missing)} have no label on metal")
-    name_devices(devices, nets, schematic)
+    name_devices(devices, nets, schematic, layout.dbu)
+    check_wells(metal, devices, nets)
 
     # Resistance
     technology = resistance_technology(metal)
@@ -856,9 +1117,13 @@ def extract(cell: str, gds: Path, schematic_path: Path, work: Path) -> Result:
                 continue
             node = by_name[terminal_net(device, terminal, nets)].main_node()
             nodes[terminal] = node
-            if terminal in SUBSTRATE_TERMINALS:
+            if SUBSTRATE_TERMINALS.get(device.model.lower()) == terminal:
                 substrates.add(node)
         listed = " ".join(nodes.values())
+        if device.mos:
+            lines.append(f"{device.name} {listed} {device.schematic_model} "
+                         f"{mos_settings(device.sizes)}")
+            continue
         if not device.inductor:
             lines.append(f"{device.name} {listed} {device.model} Nx={device.nx}")
             continue

@@ -39,7 +39,9 @@ def run(*paths):
 
 
 def figures(rings: int, dummies: int) -> str:
-    return f"missing_rings = {rings}\nmissing_dummies = {dummies}\n"
+    """The command's output where the layout measurements find nothing."""
+    return (f"missing_rings = {rings}\nmissing_dummies = {dummies}\n"
+            "lu_b_violations = 0\nwide_space_violations = 0\n")
 
 
 @pytest.fixture(scope="session")

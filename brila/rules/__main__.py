@@ -1,7 +1,7 @@
 # ==========================================================================
-# __main__.py  ring and dummy counts over GDS files
+# __main__.py  the four layout rule counts over GDS files
 # ==========================================================================
-"""python3 -m brila.rules [--netlist FILE] [GDS ...] prints the two figures."""
+"""python3 -m brila.rules [--netlist FILE] [GDS ...] prints the four figures."""
 
 import argparse
 import contextlib
@@ -12,14 +12,15 @@ import sys
 from pathlib import Path
 
 from brila import tech
-from brila.rules import structure
+from brila.rules import ERRORS, latchup, spacing, structure
 
 
 def main(arguments=None) -> int:
     parser = argparse.ArgumentParser(
         prog="python3 -m brila.rules",
-        description="Count npn13G2 groups without a closed substrate ring and row ends "
-                    "without a dummy, summed over the files.")
+        description="Count transistor groups without a closed guard ring, row ends "
+                    "without a dummy, N+ Activ beyond LU.b of a substrate tie and too "
+                    "narrow gaps beside wide metal lines, summed over the files.")
     parser.add_argument("gds", nargs="*", help="GDS files, each with one top cell")
     parser.add_argument("--netlist", help="SPICE netlist; the GDS of each subcircuit in it "
                                           "is checked too")
@@ -39,18 +40,24 @@ def main(arguments=None) -> int:
 
     rings = 0
     dummies = 0
+    latchups = 0
+    spacings = 0
     failed = 0
     with _stdout_to_stderr():
         for path in paths:
             try:
                 result = structure.check(path)
-            except (structure.StructureError, tech.KitError) as error:
+                latch = latchup.check(path)
+                space = spacing.check(path)
+            except (*ERRORS, tech.KitError) as error:
                 print(error, file=sys.stderr)
                 failed += 1
                 continue
             rings += result.missing_rings
             dummies += result.missing_dummies
-            for finding in result.findings:
+            latchups += latch.violations
+            spacings += space.violations
+            for finding in result.findings + latch.findings + space.findings:
                 print(f"{path}: {finding}", file=sys.stderr)
 
     # Figures only when every file was decided; a partial sum would read as a pass.
@@ -59,6 +66,8 @@ def main(arguments=None) -> int:
         return 1
     print(f"missing_rings = {rings}")
     print(f"missing_dummies = {dummies}")
+    print(f"lu_b_violations = {latchups}")
+    print(f"wide_space_violations = {spacings}")
     return 0
 
 

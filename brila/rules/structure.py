@@ -1,31 +1,59 @@
 # ==========================================================================
-# structure.py  guard rings and dummies of npn13G2 arrays
+# structure.py  guard rings and dummies of matched device arrays
 # ==========================================================================
 """Own structure rules that LVS does not enforce, read from a GDS file.
 
-Only npn13G2 units are checked. A unit is a TRANS polygon that holds at
-least one EmWind window; any other device is out of scope for now and is
-ignored. Layer numbers come from the kit's .lyp through tech.layer().
+Three kinds of unit are checked. An npn13G2 unit is a TRANS polygon that
+holds at least one EmWind window. A MOS unit is a merged Activ polygon
+that GatPoly crosses, outside any TRANS, with the kit's resistor markers
+PolyRes and RES taken off the GatPoly first. It is an nmos unit when its
+Activ lies wholly outside NWell and its channel carries no pSD, and a
+pmos unit when its Activ lies wholly inside NWell and under pSD. A
+channel wholly under ThickGateOx names the unit sg13_hv_nmos or
+sg13_hv_pmos, one with no ThickGateOx sg13_lv_nmos or sg13_lv_pmos.
 
-A substrate tie is merged Activ and pSD outside NWell that carries Cont. A
-closed ring is a tie polygon and a Metal1 polygon, joined by Cont, that
-each have a hole in which a unit lies. Metal1 or tie drawn over a unit
-counts as inside the hole, since a dummy's straps join the ring's Metal1.
-A gap of one grid step leaves the polygon without a hole, so it is open.
+Low-voltage MOS units are counted as well. The kit tells the two apart
+only by ThickGateOx, so a mirror drawn without it, or with it misplaced,
+would otherwise drop out of the check and read as a pass. Any MOS that
+stands alone, such as a switch, is therefore held to a ring and dummies
+too. Layer numbers come from the kit's .lyp through tech.layer().
 
-Units form a group when their TRANS boxes are within GROUP_DISTANCE of
-each other and they lie in the same innermost closed ring, or in none. A
-group outside any closed ring is one missing ring.
+The terminals of a MOS unit are its source and drain, the pieces of its
+Activ outside GatPoly, and its gate, each GatPoly polygon that crosses
+the Activ. Units whose Activ polygons touch merge and count as one unit.
 
-A dummy is a unit whose collector, base and emitter all sit on one net
-with a substrate tie, traced through Cont, Metal1 to TopMetal2 and their
-vias. A row is the units of a group with the same TRANS centre height,
-and a gap wide enough for another unit ends it. Each end of each row must
-be a dummy; a row of one unit has two ends, both on that unit.
+A substrate tie (ptap) is merged Activ and pSD outside NWell that carries
+Cont. A well tie (ntap) is merged Activ without pSD or nSD.block inside
+NWell that carries Cont. A closed ring is a tie polygon and a Metal1
+polygon, joined by Cont, that each have a hole. A unit lies in the ring
+when its TRANS or Activ polygon lies within the outer edge of both
+polygons and overlaps a hole of each. Metal1 or tie drawn over a unit
+thus counts as inside, since a dummy's straps join the ring's Metal1 and
+may close small loops with it. A gap of one grid step leaves a polygon
+without a hole, so the ring is open.
 
-A file that cannot be read, has no single top cell, or holds neither a
-unit nor a substrate tie raises StructureError, and so does a unit whose
-collector and base cannot each be found as one region.
+npn13G2 and nmos units need a closed ptap ring. A pmos unit needs a
+closed ntap ring, and the unit and the ring's tie must lie in one merged
+NWell polygon. When several rings hold a unit, the innermost one counts.
+
+Units form a group when they are of one kind (npn13G2, nmos or pmos),
+their TRANS or Activ boxes are within GROUP_DISTANCE of each other, and
+they lie in the same innermost ring of their kind, or in none. A group
+outside any closed ring of its kind is one missing ring.
+
+A dummy is a unit whose terminals all sit on one net with a tie of its
+kind, ptap for npn13G2 and nmos, ntap for pmos. Nets are traced through
+Cont, GatPoly, Metal1 to TopMetal2 and their vias. A MOS unit with a
+source or drain piece that carries no Cont is not a dummy. A row is the
+units of a group with the same box centre height, and a gap wide enough
+for another unit ends it. Each end of each row must be a dummy; a row of
+one unit has two ends, both on that unit.
+
+A file that cannot be read, has no single top cell, or holds no npn13G2
+unit, no MOS unit and no tie raises StructureError. So does an npn13G2
+unit whose collector and base cannot each be found as one region, and a
+MOS unit whose kind or oxide is mixed, whose Activ is not split into two
+contacted pieces, or whose gate reaches no metal through Cont.
 """
 
 import math
@@ -35,7 +63,7 @@ import klayout.db as db
 
 from brila import gds, tech
 
-GROUP_DISTANCE = 15.0       # TRANS box to TRANS box, um, wider than the trunk channel between rows
+GROUP_DISTANCE = 15.0       # unit box to unit box, um, wider than the trunk channel between rows
 
 
 class StructureError(RuntimeError):
@@ -102,13 +130,19 @@ def read(path, top: str = None) -> tuple:
 # Units and rings
 # --------------------------------------------------------------------------
 
+TIE_OF = {"npn": "ptap", "nmos": "ptap", "pmos": "ntap"}
+TIE_TEXT = {"ptap": "substrate tie", "ntap": "well tie"}
+RING_TEXT = {"ptap": "closed substrate ring", "ntap": "closed ntap ring in their NWell"}
+
+
 @dataclass
 class _Unit:
-    trans: db.Polygon
+    kind: str               # "npn", "nmos" or "pmos"
+    device: str             # kit device name
+    body: db.Polygon        # TRANS or Activ
     box: db.Box
-    emitters: list
-    collectors: list
-    bases: list
+    terminals: dict         # name: [(region, polygon)], every piece of that terminal
+    floating: list = field(default_factory=list)
     enclosure: tuple = None
     dummy: bool = False
     reason: str = ""
@@ -116,11 +150,14 @@ class _Unit:
 
 @dataclass
 class _Ring:
+    kind: str               # "ptap" or "ntap"
     tie: db.Region
-    tie_hole: db.Region
+    tie_hull: db.Region
     metal: db.Region
-    metal_hole: db.Region
-    area: tuple             # hole areas, tie then Metal1, dbu2
+    metal_hull: db.Region
+    tie_holes: list         # one region a hole
+    metal_holes: list
+    area: tuple             # hull areas, tie then Metal1, dbu2
     key: tuple
 
 
@@ -138,13 +175,14 @@ class _Check:
     def run(self) -> Result:
         self._layers()
         self._connect()
-        units = self._find_units()
-        ties = self.tie.overlapping(self.cont)
-        if not units and ties.is_empty():
-            raise StructureError(f"cell {self.cell.name} holds no npn13G2 unit "
-                                 f"and no substrate tie")
+        units = self._find_units() + self._find_mos_units()
+        ties = {"ptap": self.tie.overlapping(self.cont),
+                "ntap": self.well_tie.overlapping(self.cont)}
+        if not units and all(region.is_empty() for region in ties.values()):
+            raise StructureError(f"cell {self.cell.name} holds no npn13G2 unit, "
+                                 f"no MOS unit and no tie")
 
-        rings = self._rings(ties)
+        rings = self._rings(ties["ptap"], "ptap") + self._rings(ties["ntap"], "ntap")
         for unit in units:
             unit.enclosure = self._enclosure(unit, rings)
         groups = self._groups(units)
@@ -157,12 +195,12 @@ class _Check:
                 box = self._span(group)
                 findings.append(Finding(
                     "ring", box.center().x, box.center().y,
-                    f"no closed substrate ring around {_unit_count(len(group))} "
+                    f"no {RING_TEXT[TIE_OF[group[0].kind]]} around {_unit_count(group)} "
                     f"in {self._text(box)}"))
 
-        substrate = self._substrate_nets(ties)
+        nets = {kind: self._tie_nets(region) for kind, region in ties.items()}
         for unit in units:
-            self._classify(unit, substrate)
+            self._classify(unit, nets[TIE_OF[unit.kind]], TIE_TEXT[TIE_OF[unit.kind]])
         missing_dummies = 0
         for group in groups:
             for row in self._rows(group):
@@ -173,11 +211,11 @@ class _Check:
                     centre = unit.box.center().to_dtype(self.dbu)
                     findings.append(Finding(
                         "dummy", centre.x, centre.y,
-                        f"{side} end of a row of {_unit_count(len(row))} "
+                        f"{side} end of a row of {_unit_count(row)} "
                         f"is not a dummy ({unit.reason})"))
 
         return Result(missing_rings, missing_dummies, findings, len(units), len(groups),
-                      len({ring.key[0] for ring in rings}))
+                      len({ring.key[:2] for ring in rings}))
 
     # Layers and connectivity
 
@@ -195,7 +233,10 @@ class _Check:
         activ_mask = self._layer("Activ.mask")
         psd = self._layer("pSD")
         nsd_block = self._layer("nSD.block")
-        nwell = self._layer("NWell")
+        self.nwell = self._layer("NWell").merged()
+        gatpoly = self._layer("GatPoly")
+        self.thick_oxide = self._layer("ThickGateOx").merged()
+        resistor = self._layer("PolyRes") + self._layer("RES")
         self.cont = self._layer("Cont")
         self.metals = [self._layer(name) for name in tech.METALS]
         self.vias = [self._layer(name) for name in tech.VIAS]
@@ -207,18 +248,30 @@ class _Check:
         self.collector = ((activ & self.bodies)
                           .not_overlapping(self.emwind + activ_mask + nsd_block))
 
-        self.tie = ((activ & psd) - nwell).merged()
+        # MOS units, their channels and their source and drain pieces
+        self.psd = psd.merged()
+        self.poly = (gatpoly - resistor).merged()
+        self.channel = self.poly & activ
+        self.mos = activ.merged().interacting(self.channel).not_interacting(self.trans)
+        self.diffusion = self.mos - self.poly
+
+        # Ties, p+ outside NWell and n+ inside it
+        self.tie = ((activ & psd) - self.nwell).merged()
+        self.well_tie = ((activ - psd - nsd_block) & self.nwell).merged()
+
         derived = {"bodies": self.bodies, "emitter": self.emitter, "base": self.base,
-                   "collector": self.collector, "tie": self.tie}
+                   "collector": self.collector, "poly": self.poly,
+                   "diffusion": self.diffusion, "tie": self.tie, "well_tie": self.well_tie}
         for name, region in derived.items():
             self.l2n.register(region, name)
 
     def _connect(self) -> None:
         connect = self.l2n.connect
-        conductors = [self.cont, self.emitter, self.base, self.collector, self.tie]
-        for region in conductors + self.metals + self.vias:
+        terminals = (self.emitter, self.base, self.collector, self.poly, self.diffusion,
+                     self.tie, self.well_tie)
+        for region in (self.cont,) + terminals + tuple(self.metals) + tuple(self.vias):
             connect(region)
-        for region in (self.emitter, self.base, self.collector, self.tie):
+        for region in terminals:
             connect(region, self.cont)
         connect(self.emitter, self.metals[0])
         connect(self.cont, self.metals[0])
@@ -230,28 +283,86 @@ class _Check:
         if errors:
             raise StructureError(f"cell {self.cell.name}: net extraction failed ({errors[0]})")
 
+    # npn13G2 units
+
     def _find_units(self) -> list:
         units = []
         for polygon in self.bodies.each():
             region = db.Region(polygon)
-            unit = _Unit(polygon, polygon.bbox(),
-                         list((self.emitter & region).merged().each()),
-                         list((self.collector & region).merged().each()),
-                         list((self.base & region).merged().each()))
+            collectors = list((self.collector & region).merged().each())
+            bases = list((self.base & region).merged().each())
+            emitters = list((self.emitter & region).merged().each())
             # Two units whose TRANS polygons touch merge into one body, which
             # then holds two collectors; refuse it rather than count one unit.
-            if len(unit.collectors) != 1 or len(unit.bases) != 1:
-                centre = unit.box.center().to_dtype(self.dbu)
+            if len(collectors) != 1 or len(bases) != 1:
                 raise StructureError(
-                    f"cell {self.cell.name}: npn13G2 at ({centre.x:.3f}, {centre.y:.3f}) um "
-                    f"has {len(unit.collectors)} collector and {len(unit.bases)} base regions, "
+                    f"cell {self.cell.name}: npn13G2 at {self._at(polygon)} has "
+                    f"{len(collectors)} collector and {len(bases)} base regions, "
                     f"not one of each")
+            units.append(_Unit("npn", "npn13G2", polygon, polygon.bbox(), {
+                "collector": [(self.collector, piece) for piece in collectors],
+                "base":      [(self.base, piece) for piece in bases],
+                "emitter":   [(self.emitter, piece) for piece in emitters],
+            }))
+        return units
+
+    # MOS units
+
+    def _find_mos_units(self) -> list:
+        metal1 = self.metals[0]
+        units = []
+        for polygon in self.mos.each():
+            activ = db.Region(polygon)
+            channel = self.channel & activ
+            kind = self._mos_kind(polygon, activ, channel)
+            oxide = self._oxide(polygon, channel)
+
+            pieces = list((activ - self.poly).merged().each())
+            contacted = [piece for piece in pieces
+                         if not (self.cont & db.Region(piece)).is_empty()]
+            if len(pieces) < 2 or len(contacted) < 2:
+                raise StructureError(
+                    f"cell {self.cell.name}: {kind} at {self._at(polygon)} has "
+                    f"{len(pieces)} source and drain pieces of which {len(contacted)} carry "
+                    f"Cont, so source and drain cannot be found")
+
+            gates = list(self.poly.interacting(channel).each())
+            for gate in gates:
+                landings = self.cont & (db.Region(gate) - activ)
+                if landings.is_empty() or metal1.interacting(landings).is_empty():
+                    raise StructureError(
+                        f"cell {self.cell.name}: {kind} at {self._at(polygon)} has a gate "
+                        f"whose GatPoly reaches no Metal1 through Cont")
+
+            unit = _Unit(kind, f"sg13_{oxide}_{kind}", polygon, polygon.bbox(), {
+                "gate":           [(self.poly, gate) for gate in gates],
+                "source or drain": [(self.diffusion, piece) for piece in contacted],
+            })
+            if len(contacted) < len(pieces):
+                unit.floating.append("a source or drain piece without Cont")
             units.append(unit)
         return units
 
+    def _mos_kind(self, polygon: db.Polygon, activ: db.Region, channel: db.Region) -> str:
+        if (activ & self.nwell).is_empty() and (channel & self.psd).is_empty():
+            return "nmos"
+        if (activ - self.nwell).is_empty() and (channel - self.psd).is_empty():
+            return "pmos"
+        raise StructureError(
+            f"cell {self.cell.name}: MOS at {self._at(polygon)} is neither n+ Activ outside "
+            f"NWell nor p+ Activ inside NWell")
+
+    def _oxide(self, polygon: db.Polygon, channel: db.Region) -> str:
+        if (channel - self.thick_oxide).is_empty():
+            return "hv"
+        if (channel & self.thick_oxide).is_empty():
+            return "lv"
+        raise StructureError(f"cell {self.cell.name}: MOS at {self._at(polygon)} has a "
+                             f"channel partly under ThickGateOx")
+
     # Closed rings
 
-    def _rings(self, ties: db.Region) -> list:
+    def _rings(self, ties: db.Region, kind: str) -> list:
         metal1 = self.metals[0].merged()
         rings = []
         for tie_index, tie in enumerate(ties.each()):
@@ -265,31 +376,48 @@ class _Check:
                 metal_region = db.Region(metal)
                 if (self.cont & tie_region & metal_region).is_empty():
                     continue
-                for tie_hole in range(tie.holes()):
-                    inner_tie = db.Polygon(list(tie.each_point_hole(tie_hole)))
-                    for metal_hole in range(metal.holes()):
-                        inner_metal = db.Polygon(list(metal.each_point_hole(metal_hole)))
-                        rings.append(_Ring(tie_region, db.Region(inner_tie),
-                                           metal_region, db.Region(inner_metal),
-                                           (inner_tie.area(), inner_metal.area()),
-                                           (tie_index, tie_hole, metal_index, metal_hole)))
+                tie_hull = _hull(tie)
+                metal_hull = _hull(metal)
+                rings.append(_Ring(kind, tie_region, db.Region(tie_hull),
+                                   metal_region, db.Region(metal_hull),
+                                   _holes(tie), _holes(metal),
+                                   (tie_hull.area(), metal_hull.area()),
+                                   (kind, tie_index, metal_index)))
         return rings
 
     def _enclosure(self, unit: _Unit, rings: list):
-        body = db.Region(unit.trans)
+        body = db.Region(unit.body)
+        well = self.nwell.interacting(body) if unit.kind == "pmos" else None
         best = None
         for ring in rings:
-            if not self._inside(body, ring.tie_hole, ring.tie):
+            if ring.kind != TIE_OF[unit.kind]:
                 continue
-            if not self._inside(body, ring.metal_hole, ring.metal):
+            if not self._inside(body, ring.tie_hull, ring.tie):
+                continue
+            if not self._inside(body, ring.metal_hull, ring.metal):
+                continue
+            if well is not None and not self._one_well(body, ring.tie, well):
                 continue
             if best is None or ring.area < best.area:
                 best = ring
-        return None if best is None else best.key
+        if best is None:
+            return None
+
+        # A ring split by a crossbar holds one group a compartment. A dummy's
+        # straps may close small loops, so the hole holding most of the unit counts.
+        return best.key + (_most(body, best.tie_holes), _most(body, best.metal_holes))
 
     @staticmethod
-    def _inside(body: db.Region, hole: db.Region, wall: db.Region) -> bool:
-        return not (body & hole).is_empty() and (body - hole - wall).is_empty()
+    def _inside(body: db.Region, hull: db.Region, wall: db.Region) -> bool:
+        return (body - hull).is_empty() and not (body & hull - wall).is_empty()
+
+    @staticmethod
+    def _one_well(body: db.Region, tie: db.Region, wells: db.Region) -> bool:
+        for well in wells.each():
+            region = db.Region(well)
+            if (body - region).is_empty() and (tie - region).is_empty():
+                return True
+        return False
 
     # Groups and rows
 
@@ -305,6 +433,8 @@ class _Check:
         reach = GROUP_DISTANCE / self.dbu
         for first in range(len(units)):
             for second in range(first + 1, len(units)):
+                if units[first].kind != units[second].kind:
+                    continue
                 if units[first].enclosure != units[second].enclosure:
                     continue
                 if _gap(units[first].box, units[second].box) <= reach:
@@ -345,29 +475,33 @@ class _Check:
                                  f"({spot.x:.3f}, {spot.y:.3f}) um")
         return net.cluster_id
 
-    def _substrate_nets(self, ties: db.Region) -> set:
+    def _tie_nets(self, ties: db.Region) -> set:
         nets = set()
         for tie in ties.each():
             landing = next((self.cont & db.Region(tie)).each())
             nets.add(self._net(self.cont, landing))
         return nets
 
-    def _classify(self, unit: _Unit, substrate: set) -> None:
-        terminals = {
-            "collector": {self._net(self.collector, piece) for piece in unit.collectors},
-            "base":      {self._net(self.base, piece) for piece in unit.bases},
-            "emitter":   {self._net(self.emitter, piece) for piece in unit.emitters},
-        }
-        off = [name for name, nets in terminals.items() if not nets <= substrate]
+    def _classify(self, unit: _Unit, allowed: set, tie: str) -> None:
+        terminals = {name: {self._net(region, piece) for region, piece in pieces}
+                     for name, pieces in unit.terminals.items()}
+        off = [name for name, nets in terminals.items() if not nets <= allowed]
         if off:
-            unit.reason = f"{_series(off)} not on a substrate tie"
+            unit.reason = f"{_series(off)} not on a {tie}"
             return
         if len(set().union(*terminals.values())) > 1:
-            unit.reason = "terminals on separate substrate ties"
+            unit.reason = f"terminals on separate {tie}s"
+            return
+        if unit.floating:
+            unit.reason = _series(unit.floating)
             return
         unit.dummy = True
 
     # Text
+
+    def _at(self, polygon: db.Polygon) -> str:
+        centre = polygon.bbox().center().to_dtype(self.dbu)
+        return f"({centre.x:.3f}, {centre.y:.3f}) um"
 
     def _span(self, group: list) -> db.DBox:
         box = db.Box()
@@ -384,8 +518,23 @@ def _series(names: list) -> str:
     return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
-def _unit_count(count: int) -> str:
-    return f"{count} npn13G2 unit" + ("" if count == 1 else "s")
+def _unit_count(units: list) -> str:
+    devices = _series(sorted({unit.device for unit in units}))
+    return f"{len(units)} {devices} unit" + ("" if len(units) == 1 else "s")
+
+
+def _hull(polygon: db.Polygon) -> db.Polygon:
+    """The polygon with its holes filled."""
+    return db.Polygon(list(polygon.each_point_hull()))
+
+
+def _holes(polygon: db.Polygon) -> list:
+    return [db.Region(db.Polygon(list(polygon.each_point_hole(index))))
+            for index in range(polygon.holes())]
+
+
+def _most(body: db.Region, holes: list) -> int:
+    return max(range(len(holes)), key=lambda index: (body & holes[index]).area())
 
 
 def _gap(first: db.Box, second: db.Box) -> float:

@@ -36,16 +36,16 @@ The table lists where each part lives.
 |---|---|
 | brila/tech.py | layers, rule values and metal stack, read from the kit |
 | brila/pcell.py | SG13_dev PCell instances with string parameters |
-| brila/place.py | ABBA and common-centroid unit patterns with dummies |
+| brila/place.py | ABBA, common-centroid and 1:K mirror unit patterns with dummies |
 | brila/gds.py | strict reading of one GDS file, shared by the checks and the extractor |
 | brila/route.py | straps, trunks and via arrays sized from the kit's rules |
-| brila/cells/ | one generator a cell: guard_ring, npn_pair, npn_array, spiral, transformer |
+| brila/cells/ | one generator a cell: guard_ring, npn_pair, npn_array, hv_mirror, spiral, transformer |
 | brila/windings.py | centre lines of drawn inductor windings, traced from their polygons |
 | brila/magnetics.py | Greenhouse sum of partial inductances, winding resistance with skin effect and temperature |
 | brila/lumped.py | instance parameters and winding capacitors of a traced spiral or transformer |
 | brila/model_match.py | extracted l1, l2 and k of every inductor against the committed targets |
 | brila/extract.py | own R and C extraction on top of the kit's device recognition |
-| brila/rules/ | own structure check of guard rings and dummies |
+| brila/rules/ | own layout measurements: LU.b, wide-line spacing, guard rings and dummies |
 | brila/netcheck.py | net trace of a cell without devices, standing in for LVS on the lone ring |
 | brila/design/tfd.py | Eq. 1 to 26 of the TFD paper, and a nodal model of the input stage with its noise |
 | brila/design/tfd_example.py | the TFD paper's numbers recomputed |
@@ -69,7 +69,7 @@ The table lists the targets of the Makefile.
 |---|---|
 | `make` | install, draw, extract, size, and print the pair bench at the typical corner |
 | `make gds` | build/gds/CELL.gds and build/netlist/CELL.spice for every cell of brila/build.py |
-| `make extract` | build/extracted/CELL.spice for every npn13G2 cell, spiral and transformer |
+| `make extract` | build/extracted/CELL.spice for every npn13G2 cell, sg13_hv mirror, spiral and transformer |
 | `make size` | build/size/tfd_lna.json, the sizing of the input stage on the drawn windings |
 | `make study` | print the recomputed numbers of both papers and the bare device's noise |
 | `make op-study` | the study cases of the LNA's operating point (brila/design/op_study.toml) at five corners, into build/study/results.csv |
