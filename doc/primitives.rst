@@ -3,9 +3,9 @@
    primitives.rst  datasheet of the brila primitives
    ==========================================================================
 
-===========================================================
-Brila primitives: npn13G2 cells, ring, spirals, transformers
-===========================================================
+=============================================================================
+Brila primitives: npn13G2 cells, sg13_hv mirrors, ring, spirals, transformers
+=============================================================================
 
 1. Design
 =========
@@ -23,6 +23,21 @@ plates run down to trunks below it, and the emitters join a Metal3 trunk
 laid over the row. All units keep one orientation. Two rows are joined by
 Metal4 columns, at the sides for the collector and base nets and at the
 centre for the emitter.
+
+Each sg13_hv mirror is a 1:K current mirror of sg13_hv_nmos or
+sg13_hv_pmos units of equal W and L, every unit its own instance of two
+fingers with its source strips outside and its drain strip in the middle.
+The input side A is diode-connected in the cell. The units sit in two rows
+in a common-centroid pattern from brila/place.py, which is the pair's ABBA
+and BAAB for 1:1 and spreads the input units through each row for 1:K. The
+lower row has its gates up and the upper row is drawn upside down, so the
+two rows share one Metal3 gate trunk between them and keep their source and
+drain trunks outside. Metal4 columns at the sides join the rows, S and IN on
+the left and S and OUT on the right. Every row ends in a dummy whose gate,
+source and drain lie on the body net. A ptap ring closes the nmos mirror,
+and an ntap ring closes the pmos mirror in one NWell that holds every unit.
+One ThickGateOx shape covers all units, so that no gap between them falls
+under the kit's oxide spacing.
 
 The cells signed off in this release are listed below, with their size
 from the GDS that ``make gds`` writes.
@@ -50,6 +65,14 @@ from the GDS that ``make gds`` writes.
      - 2, Nx 10
      - DAAD
      - 97.4 x 16.3
+   * - hv_nmirror_1to1, hv_pmirror_1to1
+     - 4 a side, W 6 um, L 2 um
+     - DABBAD / DBAABD
+     - 45.7 x 23.0, 45.8 x 23.1
+   * - hv_nmirror_1to4, hv_pmirror_1to4
+     - 2 input and 8 output, W 6 um, L 2 um
+     - DBBABBD / DBBABBD
+     - 51.8 x 23.0, 51.9 x 23.1
    * - guard_ring_20x10
      - none
      - ring of 0.8 um around a 20 um by 10 um box
@@ -72,6 +95,12 @@ The ports of each cell are given below in the order of the netlist line.
    * - npn_array
      - C B E SUB
      - strapped collector, base and emitter, substrate ring
+   * - hv_mirror (nmos)
+     - IN OUT S SUB
+     - diode-connected input, output, common source, ptap ring
+   * - hv_mirror (pmos)
+     - IN OUT S WELL
+     - diode-connected input, output, common source, ntap ring and well
    * - guard_ring
      - SUB
      - the ring
@@ -109,6 +138,18 @@ ValueError that names the parameter and its range.
    * - rows (npn_array)
      - 1 or 2, dividing units
      - router
+   * - mirror kind
+     - nmos or pmos
+     - sg13_hv_nmos or sg13_hv_pmos
+   * - mirror ratio K
+     - 1 to 8
+     - generator
+   * - mirror input units
+     - 1 to 8, even unless K is 1
+     - two rows that each hold half of the input
+   * - mirror unit width and length
+     - 1 to 20 um and 0.5 to 10 um, each finger on the 0.005 um grid
+     - the kit's hv device limits, rounded inward
    * - ring inner width and height
      - 0.70 um or more
      - one contact and its spacing on each side (Cnt_a, Cnt_c, Cnt_b1)
