@@ -14,7 +14,8 @@ These tables follow the findings of the reviews of the plan. The first
 review gave R1 to R9, and a later probe R10. The second review gave three
 cases, S1 to S3, which concern parts that are not drawn yet and were checked
 only with closed-form estimates, not by simulation. The review of the
-revised operating point gave R11 to R13. Each row names the fix taken into
+revised operating point gave R11 to R13, and the review of the LNA's
+layout and extraction R14 to R16. Each row names the fix taken into
 the design, or the reason for none, and the test or run that covers it.
 Where the part does not exist yet, the row names the issue or the pending
 row that will carry it.
@@ -257,3 +258,46 @@ section 8).
      - The op bench at five corners and the ic1_high case: V_CE1
        0.480 V at slow_cold with I_C1 10 % high, V_CE2 0.616 V at
        slow_hot, where R_L is at res wcs and 85 degC.
+
+5. Review of the layout and extraction plan
+===========================================
+
+A further review read the plan of the LNA's layout and extraction and the
+CI budget, and ran short decks on the committed schematic with the
+primitives' own extractions. It found three cases. Only R15 concerns a
+part that is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R14
+     - One two-tone run on the extracted LNA takes longer than CI's
+       60 minutes.
+     - blocker
+     - Open. The extractor does not reduce its network yet.
+     - The issue of the reduced extraction, and the pending rows of the
+       LNA's extracted figures.
+   * - R15
+     - A TopMetal2 wide-space measurement with the values of TM2_bR and
+       every TopMetal2 shape as its wide operand counts the turns of every
+       winding against each other.
+     - major
+     - The own measurement takes the wide operand from TopMetal2 outside
+       the inductor marker, as the kit's deck does.
+     - ``tests/test_rules_spacing.py``: turns of 8 and 10 um, 2.1 um
+       apart over 60 um under the marker count 0, and a wide line outside
+       the marker beside a marked one counts 1. The rules benches of
+       spiral_2n, spiral_6n, transformer_1to5 and transformer_1to1 give 0
+       in ``signoff run signoff/primitives.toml``.
+   * - R16
+     - The strap resistance of the drawn Q1 and Q2 arrays takes S21 at
+       slow_hot under 12 dB.
+     - major
+     - Open until the LNA is drawn and extracted.
+     - The pending row ``tfd_lna:spec:s21``.

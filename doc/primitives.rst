@@ -176,14 +176,61 @@ ValueError that names the parameter and its range.
 A pair of four units a side or more is drawn in two rows, in which every
 column holds one unit of each side.
 
+The mirror's unit is 6 um wide in two fingers of 3 um and 2 um long, and
+the 1:1 mirrors carry 40 uA a side at the bench. The length keeps the
+output resistance high and gives each unit 12 um2 of gate at a moderate
+width. The kit's mismatch library draws a threshold deviation of
+A_VT / sqrt(W L) for every instance, with A_VT of 7 mV um for
+sg13_hv_nmos and 4.5 mV um for sg13_hv_pmos, and a mobility deviation of
+0.5 % and 0.4 % um on the same area. For n units a side the spread of the
+current ratio is then
+
+   sigma = sqrt(2 / (n W L)) x sqrt((g_m / I_D x A_VT)^2 + A_beta^2)
+
+Four units a side at 40 uA put the nmos at an overdrive of 0.27 V, where
+the hand value is 1.01 %, so the locked limit of 5 % at three sigma keeps
+a margin of 1.6. A shorter unit or a lower current would raise g_m / I_D
+and eat that margin. The pmos needs 1.13 V of V_SG at the same current,
+which leaves 0.51 V for the reference at 1.71 V and slow_cold. Its lower
+A_VT and g_m / I_D give a hand value of 0.38 %. The table below gives the
+operating point of one unit at 10 uA and the typical corner, read with
+ngspice from the kit's models, and the spread of the 1:1 mirrors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mirror
+     - V_GS (V)
+     - V_th (V)
+     - g_m / I_D (1/V)
+     - Hand sigma
+     - Sigma, 300 samples
+   * - hv_nmirror_1to1
+     - 0.858
+     - 0.588
+     - 7.03
+     - 1.01 %
+     - 1.05 %
+   * - hv_pmirror_1to1
+     - 1.130
+     - 0.687
+     - 4.06
+     - 0.38 %
+     - 0.42 %
+
+The last column comes from ``signoff sim signoff/primitives.toml nmirror
+--corner tt --samples 300`` and the same for pmirror, both on the own
+extraction. The 1:4 mirrors take the same unit with two input units, so
+each unit carries 20 uA and its output is 160 uA.
+
 4. Sign-off results
 ===================
 
 The figures below come from ``signoff run signoff/primitives.toml`` on this
-machine. The run took 16.5 s of wall time on two cores and ended
-``SIGNOFF OPEN``, with every open item on ``signoff/pending``. DRC, pex
-and the structure rows passed on all five cells, and LVS passed on the four
-npn cells.
+machine, after ``make extract``. The run took 62 s of wall time on eight
+cores and ended ``SIGNOFF OPEN``, with every open item on
+``signoff/pending``. DRC and pex passed on all thirteen cells, and LVS on
+all but the lone ring. The five planted faults were caught.
 
 .. list-table::
    :header-rows: 1
@@ -200,13 +247,54 @@ npn cells.
      - within +-6 mV, mean +- 3 sigma
      - -4.53 mV to 4.50 mV over 30 samples
      - npn_pair_n8
+   * - nmirror_error
+     - 1 % at most
+     - 3.1e-5 %, worst of tt, slow_cold and fast_hot
+     - hv_nmirror_1to1
+   * - nmirror_mismatch
+     - within +-5 %, mean +- 3 sigma
+     - -2.42 % to 2.33 % over 30 samples
+     - hv_nmirror_1to1
+   * - pmirror_error
+     - 1 % at most
+     - 3.9e-6 %, worst of the three corners
+     - hv_pmirror_1to1
+   * - pmirror_mismatch
+     - within +-5 %, mean +- 3 sigma
+     - -0.91 % to 0.88 % over 30 samples
+     - hv_pmirror_1to1
+   * - nmirror_1to4_error (own)
+     - 1 % at most
+     - 0.0090 % at slow_cold
+     - hv_nmirror_1to4
+   * - nmirror_1to4_mismatch (own)
+     - within +-5 %, mean +- 3 sigma
+     - -2.37 % to 2.44 % over 30 samples
+     - hv_nmirror_1to4
+   * - pmirror_1to4_error (own)
+     - 1 % at most
+     - 0.0062 % at slow_cold
+     - hv_pmirror_1to4
+   * - pmirror_1to4_mismatch (own)
+     - within +-5 %, mean +- 3 sigma
+     - -0.90 % to 0.88 % over 30 samples
+     - hv_pmirror_1to4
    * - guard_rings, dummies
      - 0
+     - 0 on every cell that holds them
+     - the eight transistor cells and the lone ring
+   * - latchup, wide_space
+     - 0
      - 0 on every cell
-     - all five
+     - all thirteen
 
 The wiring capacitance of the own extraction, against Magic's on the same
 GDS, is given below. Signoff requires at least half of Magic's figure.
+Magic's figure is the sum of the capacitors in the flat netlist that
+signoff's pex writes for each cell. The own extraction reads 8 to 10 %
+below Magic's on the nmos mirrors and 20 to 26 % above it on the pmos
+mirrors, whose wires lie over the NWell. The cause of that difference was
+not traced.
 
 .. list-table::
    :header-rows: 1
@@ -231,6 +319,22 @@ GDS, is given below. Signoff requires at least half of Magic's figure.
      - 43.19
      - 42.35
      - 1587
+   * - hv_nmirror_1to1
+     - 45.23
+     - 49.34
+     - 297
+   * - hv_nmirror_1to4
+     - 53.08
+     - 58.90
+     - 350
+   * - hv_pmirror_1to1
+     - 67.60
+     - 53.78
+     - 297
+   * - hv_pmirror_1to4
+     - 76.83
+     - 64.07
+     - 350
 
 5. Checks against a second method
 =================================
@@ -247,6 +351,18 @@ instance. With 8 units a side the hand value of sigma is
 V_T x 0.1 x sqrt(2/8), or 1.29 mV at 27 degC. The run
 ``signoff sim signoff/primitives.toml pair --samples 300`` gave a sigma of
 1.39 mV, and the 30 samples of the signed-off run gave 1.51 mV.
+
+The mirror's systematic error comes from the source lines, since the
+output is held at the input's V_DS and the gates carry no current.
+``tests/test_mirror_error.py`` extracts hv_nmirror_1to4, solves the
+extracted resistors of its source net with the port S grounded and each
+unit's 20 uA drawn into its own source node, and multiplies the mean drop
+of the B units less that of the A units by g_m / I_D of one unit from the
+kit's model. The source net gives -13.1 uV, so the hand value is
++0.0069 %, and the bench on the same netlist reads +0.0081 % at tt. The
+test holds the two within 30 %. The 1:1 mirrors read 3.1e-5 % or less,
+since their A and B units sit at the same mean place along the source
+trunk. The mirrors' spread is compared with its hand value in section 3.
 
 6. Spirals and transformers
 ===========================
@@ -512,15 +628,93 @@ that makes it.
      - within 1e-6
      - ``tests/test_transformers.py``
 
-10. Open items
-=============
+10. Own layout measurements
+===========================
+
+Two layout rules of the kit are measured again by the project's own code,
+brila/rules/latchup.py and brila/rules/spacing.py, with klayout.db on
+every cell's GDS. Every value comes from the kit's
+sg13g2_tech_default.json. ``python3 -m brila.rules`` prints
+lu_b_violations and wide_space_violations beside the ring and dummy
+counts, and the layout_rules and rules_CELL benches carry them to the
+latchup and wide_space rows of every cell. A file that cannot be read or
+decided prints no figure, and the bench fails.
+
+LU.b asks that every part of N+ Activ outside NWell lie within 20 um of a
+pSD substrate tie. The layers are derived as the kit's deck derives them.
+N+ Activ is Activ without pSD or nSD.block in the p-well, and a tie is
+Activ with pSD in the p-well. One violation is one merged N+ region of
+which some part lies farther than 20 um, in a straight line, from every
+tie. No device area is cut out, so the collector of an npn13G2 counts as
+N+ Activ, and the PCell's own ring counts as its tie.
+
+The wide-line spacing rules are listed below as the JSON gives them. A
+line counts as wide where it is wider than the threshold, and a gap
+counts where the parallel run beside it is longer than the run threshold.
+TopMetal2 under the inductor marker leaves the wide operand, so the turns
+of a winding do not count against each other, while a wide feed beside a
+winding does. One violation is one edge pair.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Layers
+     - Least space (um)
+     - Wide line above (um)
+     - Run above (um)
+   * - M1.e
+     - Metal1
+     - 0.22
+     - 0.3
+     - 1.0
+   * - M1.f
+     - Metal1
+     - 0.6
+     - 10.0
+     - 10.0
+   * - Mn.e
+     - Metal2 to Metal5
+     - 0.24
+     - 0.39
+     - 1.0
+   * - Mn.f
+     - Metal2 to Metal5
+     - 0.6
+     - 10.0
+     - 10.0
+   * - TM2.bR
+     - TopMetal2
+     - 5.0
+     - 5.0
+     - 50.0
+
+Both measurements gave 0 on all thirteen cells in the run of section 4.
+``tests/test_rules_latchup.py`` and ``tests/test_rules_spacing.py`` hold
+them to cases just inside and just past each limit, drawn on the
+0.005 um grid, such as a tie at 19.995 um and at 20.005 um, and a gap of
+0.215 um and 0.220 um beside a 0.31 um line over a 1.01 um run. They run
+the same cases through the kit's run_drc.py. Neither flags a
+just-inside case. The deck misses four of the just-past cases that the
+own measurements flag, and these stay in the tests as misses listed in
+tests/misses.md. Three are LU.b cases, because the deck passes an N+
+region with any part within reach of a tie, and its octagon growth of the
+ties reaches up to 21.7 um between the axes. The fourth is a gap between
+two Metal1 lines that are both wide, which the deck's shielded check never
+sees and the own measurement checks in a second step.
+
+11. Open items
+==============
 
 The lone ring is not judged by signoff's LVS, which stops at a schematic
 without a device. ``brila/netcheck.py`` traces it instead, and
 ``tests/test_guard_ring.py`` holds it to a single net named SUB. The
 emitter bar of an Nx 10 unit is one node in the own extraction, so its
-resistance inside the unit is left out. The LU.b and wide-line spacing
-measurements are not written yet.
+resistance inside the unit is left out. The own extraction models no
+resistance in gate poly, diffusion or NWell, so the gate lead and the
+source and drain diffusions of a mirror unit are ideal. Each terminal of
+a mirror unit is one node, which joins its two source strips at the
+device.
 
 The inductor model takes the current as uniform across each piece at
 2.44 GHz and leaves out the substrate's resistance, the eddy currents in
