@@ -182,16 +182,16 @@ output resistance high and gives each unit 12 um2 of gate at a moderate
 width. The kit's mismatch library draws a threshold deviation of
 A_VT / sqrt(W L) for every instance, with A_VT of 7 mV um for
 sg13_hv_nmos and 4.5 mV um for sg13_hv_pmos, and a mobility deviation of
-0.5 % and 0.4 % um on the same area. For n units a side the spread of the
-current ratio is then
+A_beta / sqrt(W L), with A_beta of 0.5 % um and 0.4 % um. For n units a
+side the spread of the current ratio is then
 
    sigma = sqrt(2 / (n W L)) x sqrt((g_m / I_D x A_VT)^2 + A_beta^2)
 
 Four units a side at 40 uA put the nmos at an overdrive of 0.27 V, where
 the hand value is 1.01 %, so the locked limit of 5 % at three sigma keeps
 a margin of 1.6. A shorter unit or a lower current would raise g_m / I_D
-and eat that margin. The pmos needs 1.13 V of V_SG at the same current,
-which leaves 0.51 V for the reference at 1.71 V and slow_cold. Its lower
+and eat that margin. The pmos needs a V_SG of 1.13 V at tt and 1.20 V at
+slow_cold, which leaves 0.51 V for the reference at 1.71 V. Its lower
 A_VT and g_m / I_D give a hand value of 0.38 %. The table below gives the
 operating point of one unit at 10 uA and the typical corner, read with
 ngspice from the kit's models, and the spread of the 1:1 mirrors.
@@ -200,8 +200,8 @@ ngspice from the kit's models, and the spread of the 1:1 mirrors.
    :header-rows: 1
 
    * - Mirror
-     - V_GS (V)
-     - V_th (V)
+     - V_GS or V_SG (V)
+     - \|V_th\| (V)
      - g_m / I_D (1/V)
      - Hand sigma
      - Sigma, 300 samples
@@ -287,6 +287,35 @@ all but the lone ring. The five planted faults were caught.
      - 0
      - 0 on every cell
      - all thirteen
+
+The input of each mirror at its bench takes the voltage below from the
+supply, V_GS for the nmos mirrors and V_SG for the pmos mirrors, read from
+``signoff sim signoff/primitives.toml BENCH --corner CORNER --samples 0``
+on the own extraction. The input carries 40 uA in every case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - tt (V)
+     - slow_cold (V)
+     - fast_hot (V)
+   * - hv_nmirror_1to1
+     - 0.858
+     - 0.935
+     - 0.780
+   * - hv_nmirror_1to4
+     - 0.971
+     - 1.038
+     - 0.904
+   * - hv_pmirror_1to1
+     - 1.131
+     - 1.201
+     - 1.054
+   * - hv_pmirror_1to4
+     - 1.334
+     - 1.383
+     - 1.277
 
 The wiring capacitance of the own extraction, against Magic's on the same
 GDS, is given below. Signoff requires at least half of Magic's figure.
