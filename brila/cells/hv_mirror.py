@@ -248,7 +248,7 @@ def build(kind: str, factor: int, units: int = None, width: float = 6.0,
                               "Metal1", "Metal3")
                 _widen(spans, (row_index, target), centre - STRAP / 2, centre + STRAP / 2)
 
-    # Columns at the sides: S and IN on the left, S and OUT on the right
+    # Side columns for S, IN and OUT
     array_right = len(pattern[0]) * pitch - UNIT_GAP
     first = -CLEARANCE - TRUNK
     second = first - TRUNK - TRUNK_SPACE
@@ -292,8 +292,8 @@ def build(kind: str, factor: int, units: int = None, width: float = 6.0,
             drawing.label("Metal4", net, db.DBox(x, middle - TRUNK / 2, x + TRUNK,
                                                  middle + TRUNK / 2))
 
-    # Gate oxide over every unit at once, so no gap between units falls
-    # under the kit's ThickGateOx spacing
+    # One ThickGateOx shape covers every unit, so that no gap between two
+    # units falls under the kit's oxide spacing.
     for row in rows:
         band = row.span(-GATE_OXIDE, -GATE_OXIDE, array_right + GATE_OXIDE,
                         levels["height"] + GATE_OXIDE)
