@@ -1,10 +1,12 @@
 # ==========================================================================
-# conftest.py  listed misses report without failing the run
+# conftest.py  listed misses, and the catalogue drawn once
 # ==========================================================================
 import re
 from pathlib import Path
 
 import pytest
+
+from brila import build
 
 MISSES = Path(__file__).with_name("misses.md")
 
@@ -45,3 +47,17 @@ def pytest_sessionfinish(session, exitstatus):
     # A failure that tests/misses.md lists is printed but does not fail the run.
     if exitstatus == pytest.ExitCode.TESTS_FAILED and config.missed and not config.unlisted:
         session.exitstatus = pytest.ExitCode.OK
+
+
+# --------------------------------------------------------------------------
+# Shared fixtures
+# --------------------------------------------------------------------------
+
+@pytest.fixture(scope="session")
+def catalogue_gds(tmp_path_factory):
+    """GDS files of every cell that brila.build draws, one a cell."""
+    folder = tmp_path_factory.mktemp("catalogue")
+    assert build.main(["--gds", str(folder / "gds"), "--netlist", str(folder / "netlist")]) == 0
+    paths = sorted((folder / "gds").glob("*.gds"))
+    assert len(paths) == len(build.CATALOGUE)
+    return paths

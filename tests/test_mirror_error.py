@@ -1,29 +1,19 @@
 # ==========================================================================
-# test_mirror_error.py  mirror error against the source lines by hand
+# test_mirror_error.py  mirror error against a source-line hand value
 # ==========================================================================
-import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from brila import tech
+from test_pair_offset import ROOT, _extracted, _run
 
-ROOT = Path(__file__).resolve().parents[1]
 CELL = "hv_nmirror_1to4"
 INPUT_UNITS = 2
 REFERENCE = 40e-6           # bench input current, A
 OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
-
-
-def _run(command, cwd, timeout=300):
-    done = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=timeout,
-                          env=dict(os.environ, OMP_NUM_THREADS="1"))
-    assert done.returncode == 0, f"{' '.join(map(str, command))}\n{done.stdout[-3000:]}{done.stderr[-3000:]}"
-    return done.stdout
 
 
 def _ngspice(work: Path, name: str, body: list) -> str:
@@ -52,13 +42,7 @@ def _figure(output: str, name: str) -> float:
 @pytest.fixture(scope="module")
 def extracted(tmp_path_factory):
     work = tmp_path_factory.mktemp("mirror")
-    gds, netlist = work / "gds", work / "netlist"
-    _run([sys.executable, "-m", "brila.build", CELL, "--gds", gds, "--netlist", netlist], ROOT)
-    out = work / f"{CELL}.spice"
-    _run([sys.executable, "-m", "brila.extract", CELL, "--gds", gds / f"{CELL}.gds",
-          "--schematic", netlist / f"{CELL}.spice", "--out", out, "--work", work / "extract"],
-         ROOT)
-    return work, out
+    return work, _extracted(ROOT, work, CELL)
 
 
 @pytest.fixture(scope="module")

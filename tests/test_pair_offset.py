@@ -27,13 +27,13 @@ def _run(command, cwd, timeout=300):
     return done.stdout
 
 
-def _extracted(tree: Path, work: Path) -> Path:
-    """Draw npn_pair_n1 with the generator of `tree`, extract it with the product's extractor."""
+def _extracted(tree: Path, work: Path, cell: str = CELL) -> Path:
+    """Draw `cell` with the generator of `tree`, extract it with the product's extractor."""
     gds, netlist = work / "gds", work / "netlist"
-    _run([sys.executable, "-m", "brila.build", CELL, "--gds", gds, "--netlist", netlist], tree)
-    out = work / "extracted" / f"{CELL}.spice"
-    _run([sys.executable, "-m", "brila.extract", CELL, "--gds", gds / f"{CELL}.gds",
-          "--schematic", netlist / f"{CELL}.spice", "--out", out, "--work", work / "extract"], ROOT)
+    _run([sys.executable, "-m", "brila.build", cell, "--gds", gds, "--netlist", netlist], tree)
+    out = work / "extracted" / f"{cell}.spice"
+    _run([sys.executable, "-m", "brila.extract", cell, "--gds", gds / f"{cell}.gds",
+          "--schematic", netlist / f"{cell}.spice", "--out", out, "--work", work / "extract"], ROOT)
     return out
 
 

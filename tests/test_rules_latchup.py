@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from brila import build, tech
+from brila import tech
 from brila.rules import LatchupError, latchup
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -121,12 +121,8 @@ def test_npn_collector_is_n_plus_and_its_ring_a_tie(tmp_path):
     assert (result.violations, result.regions, result.ties) == (0, 1, 1)
 
 
-def test_built_cells_count_nothing(tmp_path):
-    folder = tmp_path / "gds"
-    assert build.main(["--gds", str(folder), "--netlist", str(tmp_path / "netlist")]) == 0
-    paths = sorted(folder.glob("*.gds"))
-    assert len(paths) == len(build.CATALOGUE)
-    for path in paths:
+def test_built_cells_count_nothing(catalogue_gds):
+    for path in catalogue_gds:
         result = latchup.check(path)
         assert (result.violations, result.findings) == (0, []), path
 

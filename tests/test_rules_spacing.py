@@ -11,7 +11,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from brila import build, tech
+from brila import tech
 from brila.rules import SpacingError, spacing
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -78,18 +78,13 @@ def test_space_at_the_limit(tmp_path, name, steps, expected):
 
 
 @pytest.mark.parametrize("name", list(RULES))
+@pytest.mark.parametrize("threshold", ["width", "run"])
 @pytest.mark.parametrize("steps, expected", [(0, 0), (1, 1)])
-def test_width_at_the_limit(tmp_path, name, steps, expected):
+def test_width_and_run_at_their_limits(tmp_path, name, threshold, steps, expected):
     rule = RULES[name]
-    result = measured(tmp_path, "lines", **lines(rule, wide=plus(rule.width, steps)))
-    assert result.violations == expected
-
-
-@pytest.mark.parametrize("name", list(RULES))
-@pytest.mark.parametrize("steps, expected", [(0, 0), (1, 1)])
-def test_run_at_the_limit(tmp_path, name, steps, expected):
-    rule = RULES[name]
-    result = measured(tmp_path, "lines", **lines(rule, run=plus(rule.run, steps)))
+    setting = {"width": "wide", "run": "run"}[threshold]
+    value = plus(getattr(rule, threshold), steps)
+    result = measured(tmp_path, "lines", **lines(rule, **{setting: value}))
     assert result.violations == expected
 
 
@@ -145,12 +140,8 @@ def test_winding_turns_under_the_marker_count_nothing(tmp_path, width):
     assert result.violations == 0
 
 
-def test_built_cells_count_nothing(tmp_path):
-    folder = tmp_path / "gds"
-    assert build.main(["--gds", str(folder), "--netlist", str(tmp_path / "netlist")]) == 0
-    paths = sorted(folder.glob("*.gds"))
-    assert len(paths) == len(build.CATALOGUE)
-    for path in paths:
+def test_built_cells_count_nothing(catalogue_gds):
+    for path in catalogue_gds:
         result = spacing.check(path)
         assert (result.violations, result.findings) == (0, []), path
 

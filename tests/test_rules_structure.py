@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from brila import build, pcell, tech
+from brila import pcell, tech
 from brila.rules import StructureError, check, missing_dummies, missing_rings
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -42,15 +42,6 @@ def figures(rings: int, dummies: int) -> str:
     """The command's output where the layout measurements find nothing."""
     return (f"missing_rings = {rings}\nmissing_dummies = {dummies}\n"
             "lu_b_violations = 0\nwide_space_violations = 0\n")
-
-
-@pytest.fixture(scope="session")
-def built(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("built")
-    assert build.main(["--gds", str(folder / "gds"), "--netlist", str(folder / "netlist")]) == 0
-    paths = sorted((folder / "gds").glob("*.gds"))
-    assert len(paths) == len(build.CATALOGUE)
-    return paths
 
 
 # --------------------------------------------------------------------------
@@ -131,20 +122,20 @@ def test_full_array_counts_nothing(tmp_path):
 # Built cells
 # --------------------------------------------------------------------------
 
-def test_built_cells_count_nothing(built):
-    for path in built:
+def test_built_cells_count_nothing(catalogue_gds):
+    for path in catalogue_gds:
         result = check(path)
         assert (result.missing_rings, result.missing_dummies, result.findings) == (0, 0, []), path
 
 
-def test_command_over_built_cells(built):
-    code, out, _ = run(*built)
+def test_command_over_built_cells(catalogue_gds):
+    code, out, _ = run(*catalogue_gds)
     assert code == 0
     assert out == figures(0, 0)
 
 
-def test_unexpanded_pattern_is_expanded(built, tmp_path):
-    code, out, _ = run(built[0].parent / "*.gds")
+def test_unexpanded_pattern_is_expanded(catalogue_gds, tmp_path):
+    code, out, _ = run(catalogue_gds[0].parent / "*.gds")
     assert code == 0 and out == figures(0, 0)
     code, out, err = run(tmp_path / "none_*.gds")
     assert code != 0 and out == "" and "does not exist" in err
@@ -166,18 +157,18 @@ def test_command_sums_files_in_either_order(tmp_path):
 
 
 @pytest.mark.parametrize("kind", sorted(garbled_case.KINDS))
-def test_refused_files_print_no_figure(tmp_path, built, kind):
+def test_refused_files_print_no_figure(tmp_path, catalogue_gds, kind):
     path = tmp_path / f"{kind}.gds"
-    garbled_case.KINDS[kind](built[0], path)
+    garbled_case.KINDS[kind](catalogue_gds[0], path)
     with pytest.raises(StructureError):
         check(path)
     code, out, err = run(path)
     assert code != 0 and out == "" and err
 
 
-def test_missing_file_fails_beside_a_good_one(tmp_path, built):
+def test_missing_file_fails_beside_a_good_one(tmp_path, catalogue_gds):
     missing = tmp_path / "absent.gds"
-    for order in ((missing, built[0]), (built[0], missing)):
+    for order in ((missing, catalogue_gds[0]), (catalogue_gds[0], missing)):
         code, out, err = run(*order)
         assert code != 0 and out == ""
         assert "does not exist" in err
@@ -187,8 +178,8 @@ def test_missing_file_fails_beside_a_good_one(tmp_path, built):
 # Cells named by a netlist
 # --------------------------------------------------------------------------
 
-def test_netlist_names_the_cell_to_check(built, tmp_path):
-    folder = built[0].parent
+def test_netlist_names_the_cell_to_check(catalogue_gds, tmp_path):
+    folder = catalogue_gds[0].parent
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt npn_pair_n8 CA CB BA BB E SUB\n.ends npn_pair_n8\n")
     code, out, _ = run("--netlist", netlist, "--gds-folder", folder)

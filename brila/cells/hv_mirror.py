@@ -258,8 +258,7 @@ def build(kind: str, factor: int, units: int = None, width: float = 6.0,
 
     # Trunks out to their columns
     trunks = []
-    for key, (left, right) in sorted(spans.items(), key=str):
-        row_index, net = key
+    for (row_index, net), (left, right) in spans.items():
         if net == "S":
             left, right = columns["S_left"], columns["S_right"] + TRUNK
         elif net == "IN":
@@ -294,14 +293,12 @@ def build(kind: str, factor: int, units: int = None, width: float = 6.0,
 
     # One ThickGateOx shape covers every unit, so that no gap between two
     # units falls under the kit's oxide spacing.
+    oxide = db.DBox()
     for row in rows:
-        band = row.span(-GATE_OXIDE, -GATE_OXIDE, array_right + GATE_OXIDE,
-                        levels["height"] + GATE_OXIDE)
-        extent += band
-    oxide = db.DBox(-GATE_OXIDE, min(row.span(0, -GATE_OXIDE, 1, 0).bottom for row in rows),
-                    array_right + GATE_OXIDE,
-                    max(row.span(0, -GATE_OXIDE, 1, 0).top for row in rows))
+        oxide += row.span(-GATE_OXIDE, -GATE_OXIDE, array_right + GATE_OXIDE,
+                          levels["height"] + GATE_OXIDE)
     drawing.box("ThickGateOx", oxide.left, oxide.bottom, oxide.right, oxide.top)
+    extent += oxide
 
     # Ring, then the dummies' ties to it
     inner = extent.enlarged(RING_CLEARANCE, RING_CLEARANCE)
