@@ -7,12 +7,13 @@ SIGNOFF   ?= signoff
 NPN_CELLS := npn_pair_n1 npn_pair_n8 npn_array_m4_nx10 npn_array_m2_nx10
 INDUCTORS := transformer_1to5 transformer_1to1 spiral_2n spiral_6n
 MIRRORS   := hv_nmirror_1to1 hv_nmirror_1to4 hv_pmirror_1to1 hv_pmirror_1to4
-CELLS     := $(NPN_CELLS) $(MIRRORS) $(INDUCTORS) guard_ring_20x10
+PASSIVES  := rppd_array_s4_w1_l7p47 rppd_array_p10_w2_l5p4 cmim_array_n8_w6 cmim_array_n4_w10
+CELLS     := $(NPN_CELLS) $(MIRRORS) $(PASSIVES) $(INDUCTORS) guard_ring_20x10
 
 GDS       := $(CELLS:%=build/gds/%.gds)
 NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 EXTRACTED := $(NPN_CELLS:%=build/extracted/%.spice) $(MIRRORS:%=build/extracted/%.spice) \
-             $(INDUCTORS:%=build/extracted/%.spice)
+             $(PASSIVES:%=build/extracted/%.spice) $(INDUCTORS:%=build/extracted/%.spice)
 SOURCES   := $(wildcard brila/*.py brila/cells/*.py) brila/design/inductor_targets.toml
 DESIGN    := $(wildcard brila/design/*.py) brila/design/transformer_candidates.csv
 DEVICES   := brila/design/npn13g2_nx10.csv

@@ -10,7 +10,8 @@ import tomllib
 from pathlib import Path
 
 from brila import lumped, windings
-from brila.cells import guard_ring, hv_mirror, npn_array, npn_pair, spiral, transformer
+from brila.cells import (cmim_array, guard_ring, hv_mirror, npn_array, npn_pair, rppd_array,
+                         spiral, transformer)
 
 TARGETS = Path(__file__).resolve().parent / "design" / "inductor_targets.toml"
 
@@ -53,6 +54,14 @@ CATALOGUE = {
     hv_mirror.name("nmos", 4): (hv_mirror.build, {"kind": "nmos", "factor": 4}),
     hv_mirror.name("pmos", 1): (hv_mirror.build, {"kind": "pmos", "factor": 1}),
     hv_mirror.name("pmos", 4): (hv_mirror.build, {"kind": "pmos", "factor": 4}),
+    rppd_array.name(4, 1, 7.47, "series"):
+                              (rppd_array.build, {"units": 4, "width": 1.0, "length": 7.47,
+                                                  "connection": "series"}),
+    rppd_array.name(10, 2, 5.4, "parallel"):
+                              (rppd_array.build, {"units": 10, "width": 2.0, "length": 5.4,
+                                                  "connection": "parallel"}),
+    cmim_array.name(8, 6):    (cmim_array.build, {"units": 8, "side": 6.0}),
+    cmim_array.name(4, 10):   (cmim_array.build, {"units": 4, "side": 10.0}),
     "transformer_1to5":       (functools.partial(designed, transformer.build),
                                {"cell_name": "transformer_1to5", "primary_turns": 1,
                                 "secondary_turns": 2, "primary_width": 25,

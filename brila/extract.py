@@ -17,6 +17,14 @@ its fingers, wherever that poly leads. The body of an nmos is the substrate
 node, and the body of a pmos is the node of its NWell's ntap net. Units
 that share a diffusion are read as one unit.
 
+An rppd's two ends land on the Cont cuts of the GatPoly head that carries
+each end's port, off the PolyRes body, and its bn is the substrate node. The
+ends are alike, so a call may list them in either order, and the line takes
+the call's order. A cap_cmim's top plate lands on the TopMetal1 over its MIM,
+which needs at least one Vmim cut, and its bottom plate on the Metal5 under
+the MIM. Each plate is one port, however many cuts it holds. The sizes of a
+MOS, rppd or cap_cmim unit are held to its call within half a grid step.
+
 Resistance comes from klayout.pex with the ITF's sheet and via values.
 Capacitance is plate and edge fringe to the substrate, sidewall coupling on
 one layer and overlap between layers, from the ITF's heights and
@@ -25,6 +33,12 @@ Diffusion and poly shield nothing, and the fringe from one layer to another
 is left out, so the coupling between stacked nets reads low. The resistance
 of a MOS gate's poly lead, of the diffusions and of the NWell is not
 modelled, and the gate's poly and the diffusions carry no wire capacitance.
+The device models hold a cap_cmim's plate capacitance and an rppd's body
+capacitance. The MIM therefore shields TopMetal1 and TopMetal2 from Metal5
+and every layer below it, while the bottom plate's Metal5 to the substrate,
+the straps and a top metal over the plate's edge outside the MIM stay
+wiring. The rppd body is poly, which adds no wire capacitance and no
+resistance here.
 """
 
 import argparse
@@ -63,6 +77,23 @@ TERMINALS = {
     "inductor3":    ("inductor3_1", "inductor3_2", "inductor3_3", "inductor3_sub"),
     "sg13_hv_nmos": ("D", "G", "S", "B"),
     "sg13_hv_pmos": ("D", "G", "S", "B"),
+    "rppd":         ("rppd_1", "rppd_2", "rppd_sub"),
+    "cap_cmim":     ("mim_top", "mim_btm"),
+}
+
+# Terminals that a call may list in either order, by device class
+ALIKE = {
+    "sg13_hv_nmos": ("D", "S"),
+    "sg13_hv_pmos": ("D", "S"),
+    "rppd":         ("rppd_1", "rppd_2"),
+}
+
+# Whole-number sizes beside w and l, each with its least value, which is also
+# the call's default
+COUNTS = {
+    "sg13_hv_nmos": ("ng", 1),
+    "sg13_hv_pmos": ("ng", 1),
+    "rppd":         ("b",  0),
 }
 
 # Inductors: the deck's class, the schematic's model and the size parameters
@@ -80,6 +111,7 @@ SUBSTRATE_TERMINALS = {
     "inductor":     "inductor_sub",
     "inductor3":    "inductor3_sub",
     "sg13_hv_nmos": "B",
+    "rppd":         "rppd_sub",
 }
 WELL_TERMINALS = {
     "sg13_hv_pmos": "B",
@@ -88,6 +120,12 @@ WELL_TERMINALS = {
 # MOS classes of the deck, reported one finger at a time
 MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
 MOS_DIFFUSIONS = ("S", "D")
+
+# Passive classes of the deck, with w and l read from it
+PASSIVES = ("rppd", "cap_cmim")
+RESISTOR_ENDS = ("rppd_1", "rppd_2")
+MIM_VIA = "Vmim"
+MIM_COVER = "TopMetal1"         # the lowest metal above the MIM
 
 # The cut that lands each terminal on Metal1, and whether it lies over the
 # base block. A terminal not listed, such as the substrate, has no contact.
@@ -247,7 +285,8 @@ class Device:
     outline: db.Box
     name: str = ""
     nodes: dict = field(default_factory=dict)   # terminal -> (net key, port group)
-    sizes: dict = field(default_factory=dict)   # an inductor's w, s, d and nr_r, a MOS's w, l, ng
+    sizes: dict = field(default_factory=dict)   # an inductor's w, s, d and nr_r, a MOS's w, l, ng,
+                                                # an rppd's w, l, b, a cap_cmim's w, l
     shapes: dict = field(default_factory=dict)  # terminal -> Region of its port shape
 
     @property
@@ -257,6 +296,10 @@ class Device:
     @property
     def mos(self) -> bool:
         return self.model.lower() in MOS
+
+    @property
+    def passive(self) -> bool:
+        return self.model.lower() in PASSIVES
 
     @property
     def schematic_model(self) -> str:
@@ -304,6 +347,12 @@ def read_devices(database: Path, netlist: Path, cell: str) -> list:
         elif model.lower() in MOS:
             sizes = {name: device.parameter(name) for name in ("W", "L")}
             fingers.append(Device(model, nets, 1, outline, sizes=sizes, shapes=shapes))
+        elif model.lower() in PASSIVES:
+            sizes = {name: device.parameter(name) for name in ("w", "l")}
+            if model.lower() in COUNTS:
+                whole = COUNTS[model.lower()][0]
+                sizes[whole] = int(round(device.parameter(whole)))
+            devices.append(Device(model, nets, 1, outline, sizes=sizes, shapes=shapes))
         else:
             devices.append(Device(model, nets, int(round(device.parameter("Nx"))), outline))
     devices += mos_units(fingers, lvs.internal_layout().dbu)
@@ -449,6 +498,7 @@ class Metal:
                      for index in self.metals.values()}
         for name in ("TopMetal1", "TopMetal2"):
             self.flat[self.metals[name]] -= self.markers
+        self.mim = db.Region(top.begin_shapes_rec(layer_index(layout, "MIM"))).merged()
 
     def net_at(self, metal: str, point: db.Point):
         return self.l2n.probe_net(self.regions[self.metals[metal]], point)
@@ -531,6 +581,44 @@ def mos_contacts(layout: db.Layout, top: db.Cell, device: Device, layers: dict) 
     return found
 
 
+def rppd_contacts(layout: db.Layout, device: Device, layers: dict) -> dict:
+    """End -> Region of the Cont cuts on the GatPoly head of that end's port.
+
+    `layers` holds the merged Cont, GatPoly and PolyRes of the cell.
+    """
+    heads = layers["GatPoly"] - layers["PolyRes"]
+    cuts = layers["Cont"].not_interacting(layers["PolyRes"])
+    found = {}
+    for terminal in RESISTOR_ENDS:
+        found[terminal] = cuts.interacting(heads.interacting(device.shapes[terminal]))
+        if found[terminal].is_empty():
+            raise ExtractError(f"a {device.model} at {_where(device.outline, layout.dbu)} "
+                               f"has no Cont on the head of its {terminal} terminal")
+    return found
+
+
+def mim_contacts(metal: Metal, device: Device, layers: dict) -> dict:
+    """Plate -> (metal, Region): the TopMetal1 over the MIM that carries its
+    Vmim cuts for the top, the Metal5 under the MIM for the bottom.
+
+    `layers` holds the merged Vmim of the cell.
+    """
+    where = _where(device.outline, metal.dbu)
+    top, bottom = device.shapes["mim_top"], device.shapes["mim_btm"]
+    cuts = layers[MIM_VIA].interacting(top)
+    if cuts.is_empty():
+        raise ExtractError(f"a {device.model} at {where} has no {MIM_VIA} for its "
+                           "mim_top terminal")
+    found = {"mim_top": (MIM_COVER, (metal.flat[metal.metals[MIM_COVER]] & top)
+                         .interacting(cuts)),
+             "mim_btm": ("Metal5", metal.flat[metal.metals["Metal5"]] & bottom)}
+    for terminal, (name, plate) in found.items():
+        if plate.is_empty():
+            raise ExtractError(f"a {device.model} at {where} has no {name} on its "
+                               f"{terminal} plate")
+    return found
+
+
 def lead_contacts(metal: Metal, device: Device) -> dict:
     """Terminal -> (metal, Region) where the lead meets each port shape.
 
@@ -553,6 +641,14 @@ def lead_contacts(metal: Metal, device: Device) -> dict:
     return found
 
 
+def _inside(polygon: db.Polygon) -> db.Point:
+    """A point inside the polygon, its box centre where that is inside."""
+    centre = polygon.bbox().center()
+    if polygon.inside(centre):
+        return centre
+    return polygon.decompose_trapezoids()[0].bbox().center()
+
+
 def _convex(region: db.Region) -> list:
     pieces = []
     for polygon in region.each_merged():
@@ -566,9 +662,15 @@ def collect_nets(metal: Metal, devices: list, schematic: Schematic) -> dict:
     nets = {}                   # cluster id -> Net
     deck_names = defaultdict(set)
     groups = {}                 # (cluster id, layer, cuts) -> port group
-    layers = {}
-    if any(device.mos for device in devices):
-        layers = {name: drawn(layout, top, name).merged() for name in ("Cont", "Activ", "GatPoly")}
+    needed = set()
+    for device in devices:
+        if device.mos:
+            needed |= {"Cont", "Activ", "GatPoly"}
+        elif device.model.lower() == "rppd":
+            needed |= {"Cont", "GatPoly", "PolyRes"}
+        elif device.model.lower() == "cap_cmim":
+            needed.add(MIM_VIA)
+    layers = {name: drawn(layout, top, name).merged() for name in sorted(needed)}
 
     def net_for(found) -> Net:
         if found.cluster_id not in nets:
@@ -595,6 +697,11 @@ def collect_nets(metal: Metal, devices: list, schematic: Schematic) -> dict:
         elif device.mos:
             contacts = {terminal: ("Metal1", cuts) for terminal, cuts
                         in mos_contacts(layout, top, device, layers).items()}
+        elif device.model.lower() == "rppd":
+            contacts = {terminal: ("Metal1", cuts) for terminal, cuts
+                        in rppd_contacts(layout, device, layers).items()}
+        elif device.model.lower() == "cap_cmim":
+            contacts = mim_contacts(metal, device, layers)
         else:
             contacts = {terminal: ("Metal1", cuts)
                         for terminal, cuts in contact_areas(layout, top, device).items()}
@@ -602,7 +709,7 @@ def collect_nets(metal: Metal, devices: list, schematic: Schematic) -> dict:
             index = metal.metals[layer_name]
             owners = set()
             for polygon in cuts.each_merged():
-                found = metal.net_at(layer_name, polygon.bbox().center())
+                found = metal.net_at(layer_name, _inside(polygon))
                 if found is None:
                     raise ExtractError(f"{terminal} of a {device.model} at {where} "
                                        f"has no {layer_name}")
@@ -758,17 +865,17 @@ def name_devices(devices: list, nets: dict, schematic: Schematic, dbu: float) ->
     Calls on the same nets take their names in layout order, rows bottom up
     and each row left to right, which is the order the generators number in.
     A MOS call matches a unit on the same nets with its drain and source in
-    either order, and the unit takes the call's order. Its sizes must agree.
+    either order, as does an rppd call with its two ends, and the unit takes
+    the call's order. The sizes of MOS, rppd and cap_cmim units must agree.
     """
     wanted = defaultdict(list)
     for call in schematic.calls:
         model = call.model.lower()
-        if model in MOS:
+        if model in MOS or model in PASSIVES:
             if len(call.nets) != len(TERMINALS[model]):
                 raise ExtractError(f"schematic call {call.name} has {len(call.nets)} nets, "
                                    f"a {model} {len(TERMINALS[model])}")
-            drain, gate, source, body = call.nets
-            key = (model, (gate, body) + tuple(sorted((drain, source))), 0)
+            key = (model, _match_key(model, dict(zip(TERMINALS[model], call.nets))), 0)
             wanted[key].append((call_sizes(call), call))
             continue
         text = call.parameters.get("Nx", call.parameters.get("nx", "1"))
@@ -782,9 +889,8 @@ def name_devices(devices: list, nets: dict, schematic: Schematic, dbu: float) ->
     for device in devices:
         names = {terminal: terminal_net(device, terminal, nets)
                  for terminal in TERMINALS[device.model.lower()]}
-        if device.mos:
-            key = (device.schematic_model, (names["G"], names["B"])
-                   + tuple(sorted((names["D"], names["S"]))), 0)
+        if device.mos or device.passive:
+            key = (device.schematic_model, _match_key(device.schematic_model, names), 0)
         else:
             key = (device.schematic_model, tuple(names.values()), device.nx)
         found[key].append(device)
@@ -796,10 +902,13 @@ def name_devices(devices: list, nets: dict, schematic: Schematic, dbu: float) ->
             raise ExtractError(f"the layout holds {len(have)} {model} with gate {names[0]} "
                                f"and body {names[1]} on {names[2]} and {names[3]}, "
                                f"the schematic {len(want)}")
+        if len(have) != len(want) and model in PASSIVES:
+            raise ExtractError(f"the layout holds {len(have)} {model} on "
+                               f"{' '.join(names)}, the schematic {len(want)}")
         if len(have) != len(want):
             raise ExtractError(f"the layout holds {len(have)} {model} Nx={nx} on "
                                f"{' '.join(names)}, the schematic {len(want)}")
-        if model in MOS:
+        if model in MOS or model in PASSIVES:
             have.sort(key=lambda device: (_size_key(device.sizes),
                                           device.outline.center().y, device.outline.center().x))
             want.sort(key=lambda item: _size_key(item[0]))
@@ -807,13 +916,20 @@ def name_devices(devices: list, nets: dict, schematic: Schematic, dbu: float) ->
             have.sort(key=lambda device: (device.outline.center().y, device.outline.center().x))
         for device, (sizes, call) in zip(have, want):
             device.name = call.name
-            if device.mos:
+            if device.mos or device.passive:
                 _match_sizes(device, sizes, call, dbu)
                 _orient(device, call, nets)
 
 
+def _match_key(model: str, names: dict) -> tuple:
+    """Nets by terminal in the call's order, the alike terminals last and sorted."""
+    alike = ALIKE.get(model, ())
+    return (tuple(names[terminal] for terminal in TERMINALS[model] if terminal not in alike)
+            + tuple(sorted(names[terminal] for terminal in alike)))
+
+
 def call_sizes(call: Call) -> dict:
-    """w and l in um and ng of a MOS call."""
+    """w and l in um of a MOS, rppd or cap_cmim call, and its ng or b."""
     parameters = {key.lower(): value for key, value in call.parameters.items()}
     sizes = {}
     for name in ("w", "l"):
@@ -824,50 +940,73 @@ def call_sizes(call: Call) -> dict:
         except ValueError:
             raise ExtractError(f"schematic call {call.name} has "
                                f"{name}={parameters[name]}") from None
-    text = parameters.get("ng", "1")
-    try:
-        sizes["ng"] = int(text)
-    except ValueError:
-        raise ExtractError(f"schematic call {call.name} has ng={text}") from None
-    if sizes["ng"] < 1 or sizes["w"] <= 0 or sizes["l"] <= 0:
+    counted, least = COUNTS.get(call.model.lower(), (None, 0))
+    written = ""
+    if counted:
+        text = parameters.get(counted, str(least))
+        try:
+            sizes[counted] = int(text)
+        except ValueError:
+            raise ExtractError(f"schematic call {call.name} has {counted}={text}") from None
+        written = f" {counted}={text}"
+    if (counted and sizes[counted] < least) or sizes["w"] <= 0 or sizes["l"] <= 0:
         raise ExtractError(f"schematic call {call.name} has w={parameters['w']} "
-                           f"l={parameters['l']} ng={text}")
+                           f"l={parameters['l']}{written}")
     return sizes
 
 
 def _size_key(sizes: dict) -> tuple:
     step = tech.grid()
-    return (round(sizes["w"] / step), round(sizes["l"] / step), sizes["ng"])
+    counts = tuple(sizes[name] for name in sorted(sizes) if name not in ("w", "l"))
+    return (round(sizes["w"] / step), round(sizes["l"] / step)) + counts
+
+
+def _lengths(sizes: dict) -> tuple:
+    step = tech.grid()
+    return tuple(round(sizes[name] / step) * step for name in ("w", "l"))
 
 
 def mos_settings(sizes: dict) -> str:
     """w, l and ng as the generators write them, in um with a u suffix."""
-    step = tech.grid()
-    width, length = (round(sizes[name] / step) * step for name in ("w", "l"))
+    width, length = _lengths(sizes)
     return f"w={width:.6g}u l={length:.6g}u ng={sizes['ng']}"
+
+
+def passive_settings(sizes: dict) -> str:
+    """w and l as mos_settings writes them, and an rppd's b where it is not 0."""
+    width, length = _lengths(sizes)
+    text = f"w={width:.6g}u l={length:.6g}u"
+    if sizes.get("b"):
+        text += f" b={sizes['b']}"
+    return text
 
 
 def _match_sizes(device: Device, sizes: dict, call: Call, dbu: float) -> None:
     # Drawn sizes sit on the grid, so half a step separates rounding from a
     # real difference.
     step = tech.grid()
+    counts = [name for name in sizes if name not in ("w", "l")]
     same = (abs(device.sizes["w"] - sizes["w"]) < step / 2
             and abs(device.sizes["l"] - sizes["l"]) < step / 2
-            and device.sizes["ng"] == sizes["ng"])
+            and all(device.sizes[name] == sizes[name] for name in counts))
     if not same:
-        raise ExtractError(f"{call.name} is a {device.schematic_model} "
-                           f"{mos_settings(sizes)} in the schematic, the layout's unit at "
+        written = mos_settings if device.mos else passive_settings
+        raise ExtractError(f"{call.name} is a {device.schematic_model} {written(sizes)} "
+                           f"in the schematic, the layout's unit at "
                            f"{_where(device.outline, dbu)} on its nets has "
-                           f"{mos_settings(device.sizes)}")
+                           f"{written(device.sizes)}")
 
 
 def _orient(device: Device, call: Call, nets: dict) -> None:
-    """Swap the unit's drain and source where the call names them the other way."""
-    drain = terminal_net(device, "D", nets)
-    if drain == call.nets[0]:
+    """Swap the unit's alike terminals where the call names them the other way."""
+    model = device.schematic_model
+    if model not in ALIKE:
+        return
+    first, second = ALIKE[model]
+    if terminal_net(device, first, nets) == call.nets[TERMINALS[model].index(first)]:
         return
     for table in (device.nets, device.nodes, device.shapes):
-        table["D"], table["S"] = table["S"], table["D"]
+        table[first], table[second] = table[second], table[first]
 
 
 def terminal_net(device: Device, terminal: str, nets: dict) -> str:
@@ -1045,11 +1184,14 @@ def capacitances(metal: Metal, nets: dict, capacitors: Capacitors) -> None:
                                    EPSILON_0 * permittivity * conductor.thickness
                                    * length / distance)
 
-    # Overlap between layers, shielded by any metal between them
+    # Overlap between layers, shielded by any metal between them. A MIM plate
+    # lies just under TopMetal1, and the device model holds what it couples.
     for level, (low_name, low_index) in enumerate(order):
         low = stack.conductors[low_name]
         between = db.Region()
         for high_name, high_index in order[level + 1:]:
+            if high_name == MIM_COVER:
+                between = (between + metal.mim).merged()
             high = stack.conductors[high_name]
             per_area = EPSILON_0 / dielectric.gap(low.height + low.thickness, high.height)
             for upper in kept:
@@ -1123,6 +1265,10 @@ def extract(cell: str, gds: Path, schematic_path: Path, work: Path) -> Result:
         if device.mos:
             lines.append(f"{device.name} {listed} {device.schematic_model} "
                          f"{mos_settings(device.sizes)}")
+            continue
+        if device.passive:
+            lines.append(f"{device.name} {listed} {device.schematic_model} "
+                         f"{passive_settings(device.sizes)}")
             continue
         if not device.inductor:
             lines.append(f"{device.name} {listed} {device.model} Nx={device.nx}")

@@ -88,9 +88,29 @@ def _spread(length: int, count: int) -> str:
     return "".join(slots)
 
 
+def interleaved(units: int, first: str = "A", second: str = "B") -> list:
+    """Two devices of `units` units each, alternating in one row.
+
+    Turned end for end, the row reads with the devices swapped, so a
+    routing that is point-symmetric about the row's centre serves both
+    devices alike.
+    """
+    check_integer("units", units, 1)
+    return [(first + second) * units]
+
+
 def with_dummies(pattern: list) -> list:
     """A dummy unit at each end of every row."""
     return [DUMMY + row + DUMMY for row in pattern]
+
+
+def with_dummy_ring(pattern: list) -> list:
+    """A dummy at each end of every row and a row of dummies below and above."""
+    width = max(len(row) for row in pattern)
+    if any(len(row) != width for row in pattern):
+        raise ValueError("a dummy ring needs rows of equal length")
+    edge = DUMMY * (width + 2)
+    return [edge] + with_dummies(pattern) + [edge]
 
 
 # --------------------------------------------------------------------------

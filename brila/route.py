@@ -81,6 +81,11 @@ class Drawing:
         self.cell.shapes(self.index(f"{metal}.text")).insert(
             db.DText(text, db.DTrans(shape.center().x, shape.center().y)))
 
+    def name(self, metal: str, text: str, point: db.DPoint) -> None:
+        """Text of an inner net on a metal layer, with no pin shape."""
+        self.cell.shapes(self.index(f"{metal}.text")).insert(
+            db.DText(text, db.DTrans(_on_grid(point.x), _on_grid(point.y))))
+
     def cuts(self, rule: CutRule, area: db.DBox) -> int:
         """Fill `area` with a centred array of cuts; return their number."""
         pitch = rule.size + rule.space

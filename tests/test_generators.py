@@ -12,9 +12,9 @@ from brila.cells import guard_ring, npn_array, npn_pair
 
 
 def _units(built):
-    """Drawn transistor units and inductor markers, one netlist line each."""
+    """Drawn device units and inductor markers, one netlist line each."""
     units = [instance for instance in built.cell.each_inst()
-             if instance.cell.name.startswith(("npn13G2", "nmosHV", "pmosHV"))]
+             if instance.cell.name.startswith(("npn13G2", "nmosHV", "pmosHV", "rppd", "cmim"))]
     marker = built.layout.find_layer(*tech.layer("IND"))
     if marker is not None:
         units += list(built.cell.shapes(marker).each())
@@ -45,7 +45,10 @@ def test_netlist_lists_every_drawn_unit_and_port(name):
     assert len(devices) == len(_units(built))
     header = next(line for line in lines if line.startswith(".subckt"))
     assert header.split()[2:] == built.ports
-    assert _labels(built) == set(built.ports)
+    inner = {net for line in devices for net in line.split()[1:] if "=" not in net}
+    labels = _labels(built)
+    assert set(built.ports) <= labels
+    assert labels - set(built.ports) <= inner
 
 
 def test_pair_has_units_a_side_and_shorted_dummies():

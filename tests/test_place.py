@@ -117,3 +117,54 @@ def test_ratio_centroids_within_half_a_pitch(units, factor):
         x, y = place.centroid(pattern, device)
         assert abs(x - centre[0]) <= 0.5
         assert abs(y - centre[1]) <= 0.5
+
+
+# --------------------------------------------------------------------------
+# Passive pairs
+# --------------------------------------------------------------------------
+
+def _turned(pattern: list) -> list:
+    """The pattern turned through 180 degrees, with A and B swapped."""
+    swap = {"A": "B", "B": "A"}
+    return ["".join(swap.get(letter, letter) for letter in reversed(row))
+            for row in reversed(pattern)]
+
+
+def test_interleaved_row_alternates():
+    assert place.interleaved(3) == ["ABABAB"]
+    assert place.with_dummies(place.interleaved(2)) == ["DABABD"]
+
+
+@pytest.mark.parametrize("units", range(1, 9))
+def test_interleaved_row_turned_swaps_the_halves(units):
+    pattern = place.with_dummies(place.interleaved(units))
+    assert _turned(pattern) == pattern
+
+
+@pytest.mark.parametrize("units", [4, 8, 12, 16])
+def test_ringed_core_turned_swaps_the_halves(units):
+    pattern = place.with_dummy_ring(place.pair(units, rows=2))
+    assert _turned(pattern) == pattern
+    assert place.centroid(pattern, "A") == place.centroid(pattern, "B") == place.centre(pattern)
+
+
+@pytest.mark.parametrize("units", [2, 6])
+def test_ringed_core_of_other_counts_does_not_turn_into_itself(units):
+    pattern = place.with_dummy_ring(place.pair(units, rows=2))
+    assert _turned(pattern) != pattern
+
+
+def test_dummy_ring_surrounds_the_core():
+    pattern = place.with_dummy_ring(["AB", "BA"])
+    assert pattern == ["DDDD", "DABD", "DBAD", "DDDD"]
+
+
+def test_dummy_ring_refuses_ragged_rows():
+    with pytest.raises(ValueError, match="rows of equal length"):
+        place.with_dummy_ring(["AB", "BAB"])
+
+
+@pytest.mark.parametrize("units", [0, 1.5, "2"])
+def test_interleaved_refuses_bad_units(units):
+    with pytest.raises(ValueError, match="units"):
+        place.interleaved(units)

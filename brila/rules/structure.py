@@ -3,7 +3,7 @@
 # ==========================================================================
 """Own structure rules that LVS does not enforce, read from a GDS file.
 
-Three kinds of unit are checked. An npn13G2 unit is a TRANS polygon that
+Four kinds of unit are checked. An npn13G2 unit is a TRANS polygon that
 holds at least one EmWind window. A MOS unit is a merged Activ polygon
 that GatPoly crosses, outside any TRANS, with the kit's resistor markers
 PolyRes and RES taken off the GatPoly first. It is an nmos unit when its
@@ -18,42 +18,70 @@ would otherwise drop out of the check and read as a pass. Any MOS that
 stands alone, such as a switch, is therefore held to a ring and dummies
 too. Layer numbers come from the kit's .lyp through tech.layer().
 
+An rppd unit is a resistor body as the kit's LVS deck derives it, PolyRes
+and EXTBlock touching GatPoly, under pSD and SalBlock, clear of nSD and
+nSD.block. The deck's further exclusions, such as PolyRes over Activ, are
+not applied. A cap_cmim unit is a merged MIM polygon.
+
 The terminals of a MOS unit are its source and drain, the pieces of its
 Activ outside GatPoly, and its gate, each GatPoly polygon that crosses
 the Activ. Units whose Activ polygons touch merge and count as one unit.
+The terminals of an rppd unit are its two heads, the GatPoly outside the
+body that touches it. The terminals of a cap_cmim unit are its top plate,
+the MIM itself, and its bottom plate, the merged Metal5 polygon that
+covers the MIM.
 
 A substrate tie (ptap) is merged Activ and pSD outside NWell that carries
 Cont. A well tie (ntap) is merged Activ without pSD or nSD.block inside
 NWell that carries Cont. A closed ring is a tie polygon and a Metal1
 polygon, joined by Cont, that each have a hole. A unit lies in the ring
-when its TRANS or Activ polygon lies within the outer edge of both
-polygons and overlaps a hole of each. Metal1 or tie drawn over a unit
-thus counts as inside, since a dummy's straps join the ring's Metal1 and
-may close small loops with it. A gap of one grid step leaves a polygon
-without a hole, so the ring is open.
+when its TRANS, Activ, rppd body or MIM polygon lies within the outer
+edge of both polygons and overlaps a hole of each. Metal1 or tie drawn
+over a unit thus counts as inside, since a dummy's straps join the ring's
+Metal1 and may close small loops with it. A gap of one grid step leaves a
+polygon without a hole, so the ring is open.
 
-npn13G2 and nmos units need a closed ptap ring. A pmos unit needs a
-closed ntap ring, and the unit and the ring's tie must lie in one merged
-NWell polygon. When several rings hold a unit, the innermost one counts.
+npn13G2, nmos, rppd and cap_cmim units need a closed ptap ring. A pmos
+unit needs a closed ntap ring, and the unit and the ring's tie must lie
+in one merged NWell polygon. When several rings hold a unit, the
+innermost one counts.
 
-Units form a group when they are of one kind (npn13G2, nmos or pmos),
-their TRANS or Activ boxes are within GROUP_DISTANCE of each other, and
-they lie in the same innermost ring of their kind, or in none. A group
-outside any closed ring of its kind is one missing ring.
+Units form a group when they are of one kind (npn13G2, nmos, pmos, rppd
+or cap_cmim), their boxes are within GROUP_DISTANCE of each other, and
+they lie in the same innermost ring of their kind, or in none. cap_cmim
+units use CAPACITOR_DISTANCE instead, which spans the bus channel between
+the two core rows of an array. A group outside any closed ring of its
+kind is one missing ring.
 
 A dummy is a unit whose terminals all sit on one net with a tie of its
-kind, ptap for npn13G2 and nmos, ntap for pmos. Nets are traced through
-Cont, GatPoly, Metal1 to TopMetal2 and their vias. A MOS unit with a
-source or drain piece that carries no Cont is not a dummy. A row is the
-units of a group with the same box centre height, and a gap wide enough
-for another unit ends it. Each end of each row must be a dummy; a row of
-one unit has two ends, both on that unit.
+kind, ptap for npn13G2, nmos, rppd and cap_cmim, ntap for pmos. Nets are
+traced through Cont, GatPoly, Metal1 to TopMetal2 and their vias, and
+from a MIM through Vmim to TopMetal1. As in the kit's deck, TopVia1 over
+a MIM counts as Vmim, and a MIM joins nothing else, so a top plate never
+joins the Metal5 under it. A MOS unit with a source or drain piece that
+carries no Cont is not a dummy, nor is an rppd unit with a head that
+carries no Cont.
 
-A file that cannot be read, has no single top cell, or holds no npn13G2
-unit, no MOS unit and no tie raises StructureError. So does an npn13G2
-unit whose collector and base cannot each be found as one region, and a
-MOS unit whose kind or oxide is mixed, whose Activ is not split into two
-contacted pieces, or whose gate reaches no metal through Cont.
+A row is the units of a group with the same box centre height, and a gap
+wide enough for another unit ends it. rppd units may stand less than
+their own width apart, so for rppd and cap_cmim units the gap must hold
+that unit with the line's narrowest gap on either side. A cap_cmim line
+ends only at a gap wider than CAPACITOR_DISTANCE as well, so the bus
+channel between the core rows ends no column. Each end of each row must
+be a dummy; a row of one unit has two ends, both on that unit. A cap_cmim
+group must be ringed by dummies, so its columns, the units of the same
+box centre x split in the same way, are held to a dummy at each end too.
+
+A file that cannot be read, has no single top cell, or holds no rppd
+unit, no cap_cmim unit, no npn13G2 unit, no MOS unit and no tie raises
+StructureError. So does an npn13G2 unit whose collector and base cannot
+each be found as one region, and a MOS unit whose kind or oxide is mixed,
+whose Activ is not split into two contacted pieces, or whose gate reaches
+no metal through Cont. The kit's deck extracts no device from an rppd body
+without two heads, nor from a MIM that no TopMetal1 overlaps or that no
+one Metal5 polygon covers, and these raise StructureError too. A head or
+a plate that is drawn but reaches no metal is a floating terminal, which
+the deck extracts, so it only keeps the unit from being a dummy.
 """
 
 import math
@@ -63,7 +91,8 @@ import klayout.db as db
 
 from brila import gds, tech
 
-GROUP_DISTANCE = 15.0       # unit box to unit box, um, wider than the trunk channel between rows
+GROUP_DISTANCE     = 15.0   # unit box to unit box, um, wider than the trunk channel between rows
+CAPACITOR_DISTANCE = 20.0   # MIM to MIM, um, a 15 um bus channel between plates and two Mim_c
 
 
 class StructureError(RuntimeError):
@@ -130,16 +159,17 @@ def read(path, top: str = None) -> tuple:
 # Units and rings
 # --------------------------------------------------------------------------
 
-TIE_OF = {"npn": "ptap", "nmos": "ptap", "pmos": "ntap"}
+TIE_OF = {"npn": "ptap", "nmos": "ptap", "pmos": "ntap", "rppd": "ptap", "cap_cmim": "ptap"}
+PASSIVE = ("rppd", "cap_cmim")
 TIE_TEXT = {"ptap": "substrate tie", "ntap": "well tie"}
 RING_TEXT = {"ptap": "closed substrate ring", "ntap": "closed ntap ring in their NWell"}
 
 
 @dataclass
 class _Unit:
-    kind: str               # "npn", "nmos" or "pmos"
+    kind: str               # "npn", "nmos", "pmos", "rppd" or "cap_cmim"
     device: str             # kit device name
-    body: db.Polygon        # TRANS or Activ
+    body: db.Polygon        # TRANS, Activ, rppd body or MIM
     box: db.Box
     terminals: dict         # name: [(region, polygon)], every piece of that terminal
     floating: list = field(default_factory=list)
@@ -175,12 +205,13 @@ class _Check:
     def run(self) -> Result:
         self._layers()
         self._connect()
-        units = self._find_units() + self._find_mos_units()
+        units = (self._find_units() + self._find_mos_units() + self._find_rppd_units()
+                 + self._find_cmim_units())
         ties = {"ptap": self.tie.overlapping(self.cont),
                 "ntap": self.well_tie.overlapping(self.cont)}
         if not units and all(region.is_empty() for region in ties.values()):
-            raise StructureError(f"cell {self.cell.name} holds no npn13G2 unit, "
-                                 f"no MOS unit and no tie")
+            raise StructureError(f"cell {self.cell.name} holds no rppd unit, no cap_cmim unit, "
+                                 f"no npn13G2 unit, no MOS unit and no tie")
 
         rings = self._rings(ties["ptap"], "ptap") + self._rings(ties["ntap"], "ntap")
         for unit in units:
@@ -203,15 +234,19 @@ class _Check:
             self._classify(unit, nets[TIE_OF[unit.kind]], TIE_TEXT[TIE_OF[unit.kind]])
         missing_dummies = 0
         for group in groups:
-            for row in self._rows(group):
-                for side, unit in (("left", row[0]), ("right", row[-1])):
+            lines = [("row", "left", "right", line) for line in self._lines(group)]
+            if group[0].kind == "cap_cmim":
+                lines += [("column", "bottom", "top", line)
+                          for line in self._lines(group, columns=True)]
+            for name, first, last, line in lines:
+                for side, unit in ((first, line[0]), (last, line[-1])):
                     if unit.dummy:
                         continue
                     missing_dummies += 1
                     centre = unit.box.center().to_dtype(self.dbu)
                     findings.append(Finding(
                         "dummy", centre.x, centre.y,
-                        f"{side} end of a row of {_unit_count(row)} "
+                        f"{side} end of a {name} of {_unit_count(line)} "
                         f"is not a dummy ({unit.reason})"))
 
         return Result(missing_rings, missing_dummies, findings, len(units), len(groups),
@@ -232,11 +267,17 @@ class _Check:
         activ = self._layer("Activ")
         activ_mask = self._layer("Activ.mask")
         psd = self._layer("pSD")
+        nsd = self._layer("nSD")
         nsd_block = self._layer("nSD.block")
         self.nwell = self._layer("NWell").merged()
         gatpoly = self._layer("GatPoly")
         self.thick_oxide = self._layer("ThickGateOx").merged()
-        resistor = self._layer("PolyRes") + self._layer("RES")
+        polyres = self._layer("PolyRes")
+        resistor = polyres + self._layer("RES")
+        salblock = self._layer("SalBlock")
+        extblock = self._layer("EXTBlock")
+        mim = self._layer("MIM")
+        vmim = self._layer("Vmim")
         self.cont = self._layer("Cont")
         self.metals = [self._layer(name) for name in tech.METALS]
         self.vias = [self._layer(name) for name in tech.VIAS]
@@ -255,29 +296,47 @@ class _Check:
         self.mos = activ.merged().interacting(self.channel).not_interacting(self.trans)
         self.diffusion = self.mos - self.poly
 
+        # rppd bodies and heads as the kit's deck derives them
+        marker = (polyres & extblock).interacting(gatpoly)
+        self.resistors = ((marker & psd & salblock) - nsd_block - nsd).merged()
+        self.heads = (gatpoly.interacting(self.resistors) - self.resistors).merged()
+
+        # TopVia1 over a MIM is taken as Vmim, as the kit's deck takes it, so that a
+        # top plate never joins the Metal5 under it.
+        top_via = tech.VIAS.index("TopVia1")
+        self.mim = mim.merged()
+        self.mim_via = (vmim + self.vias[top_via]) & self.mim
+        self.vias[top_via] = self.vias[top_via] - self.mim
+
         # Ties, p+ outside NWell and n+ inside it
         self.tie = ((activ & psd) - self.nwell).merged()
         self.well_tie = ((activ - psd - nsd_block) & self.nwell).merged()
 
         derived = {"bodies": self.bodies, "emitter": self.emitter, "base": self.base,
                    "collector": self.collector, "poly": self.poly,
-                   "diffusion": self.diffusion, "tie": self.tie, "well_tie": self.well_tie}
+                   "diffusion": self.diffusion, "heads": self.heads, "mim": self.mim,
+                   "mim_via": self.mim_via, "top_via": self.vias[top_via],
+                   "tie": self.tie, "well_tie": self.well_tie}
         for name, region in derived.items():
             self.l2n.register(region, name)
 
     def _connect(self) -> None:
         connect = self.l2n.connect
         terminals = (self.emitter, self.base, self.collector, self.poly, self.diffusion,
-                     self.tie, self.well_tie)
-        for region in (self.cont,) + terminals + tuple(self.metals) + tuple(self.vias):
+                     self.heads, self.tie, self.well_tie)
+        plates = (self.mim, self.mim_via)
+        for region in (self.cont,) + terminals + plates + tuple(self.metals) + tuple(self.vias):
             connect(region)
         for region in terminals:
             connect(region, self.cont)
+        connect(self.heads, self.poly)
         connect(self.emitter, self.metals[0])
         connect(self.cont, self.metals[0])
         for index, via in enumerate(self.vias):
             connect(self.metals[index], via)
             connect(via, self.metals[index + 1])
+        connect(self.mim, self.mim_via)
+        connect(self.mim_via, self.metals[tech.METALS.index("TopMetal1")])
         self.l2n.extract_netlist()
         errors = list(self.l2n.each_error())
         if errors:
@@ -341,6 +400,51 @@ class _Check:
             if len(contacted) < len(pieces):
                 unit.floating.append("a source or drain piece without Cont")
             units.append(unit)
+        return units
+
+    # rppd and cap_cmim units
+
+    def _find_rppd_units(self) -> list:
+        units = []
+        for polygon in self.resistors.each():
+            heads = list(self.heads.interacting(db.Region(polygon)).each())
+            # The deck extracts an rppd only with two ports, so refuse any other count.
+            if len(heads) != 2:
+                raise StructureError(
+                    f"cell {self.cell.name}: rppd at {self._at(polygon)} has {len(heads)} "
+                    f"GatPoly heads, not two, and the kit deck extracts no device there")
+            contacted = [head for head in heads
+                         if not (self.cont & db.Region(head)).is_empty()]
+            unit = _Unit("rppd", "rppd", polygon, polygon.bbox(), {
+                "head": [(self.heads, head) for head in contacted],
+            })
+            if len(contacted) < len(heads):
+                unit.floating.append("a head without Cont")
+            units.append(unit)
+        return units
+
+    def _find_cmim_units(self) -> list:
+        metal5 = self.metals[tech.METALS.index("Metal5")]
+        top_metal = self.metals[tech.METALS.index("TopMetal1")]
+        plates = metal5.merged()
+        units = []
+        for polygon in self.mim.each():
+            mim = db.Region(polygon)
+            covering = [plate for plate in plates.interacting(mim).each()
+                        if (mim - db.Region(plate)).is_empty()]
+            if top_metal.overlapping(mim).is_empty():
+                raise StructureError(
+                    f"cell {self.cell.name}: MIM at {self._at(polygon)} has no TopMetal1 over "
+                    f"it, and the kit deck extracts no cap_cmim there")
+            if len(covering) != 1:
+                raise StructureError(
+                    f"cell {self.cell.name}: MIM at {self._at(polygon)} is covered by "
+                    f"{len(covering)} Metal5 plates, not one, and the kit deck extracts no "
+                    f"cap_cmim there")
+            units.append(_Unit("cap_cmim", "cap_cmim", polygon, polygon.bbox(), {
+                "top plate":    [(self.mim, polygon)],
+                "bottom plate": [(metal5, covering[0])],
+            }))
         return units
 
     def _mos_kind(self, polygon: db.Polygon, activ: db.Region, channel: db.Region) -> str:
@@ -430,14 +534,13 @@ class _Check:
                 index = parent[index]
             return index
 
-        reach = GROUP_DISTANCE / self.dbu
         for first in range(len(units)):
             for second in range(first + 1, len(units)):
                 if units[first].kind != units[second].kind:
                     continue
                 if units[first].enclosure != units[second].enclosure:
                     continue
-                if _gap(units[first].box, units[second].box) <= reach:
+                if _gap(units[first].box, units[second].box) <= self._reach(units[first].kind):
                     parent[root(first)] = root(second)
 
         groups = {}
@@ -446,23 +549,42 @@ class _Check:
         return sorted(groups.values(),
                       key=lambda group: min((unit.box.left, unit.box.bottom) for unit in group))
 
-    @staticmethod
-    def _rows(group: list) -> list:
+    def _reach(self, kind: str) -> float:
+        distance = CAPACITOR_DISTANCE if kind == "cap_cmim" else GROUP_DISTANCE
+        return distance / self.dbu
+
+    def _lines(self, group: list, columns: bool = False) -> list:
+        """Rows of a group, or its columns, each split where a unit is missing."""
+        kind = group[0].kind
+
+        # Columns are rows of the boxes mirrored about the diagonal
+        def box(unit):
+            found = unit.box
+            return db.Box(found.bottom, found.left, found.top, found.right) if columns else found
+
         heights = {}
         for unit in group:
-            heights.setdefault(unit.box.bottom + unit.box.top, []).append(unit)
-        rows = []
+            heights.setdefault(box(unit).bottom + box(unit).top, []).append(unit)
+        lines = []
         for height in sorted(heights):
-            line = sorted(heights[height], key=lambda unit: unit.box.left)
+            line = sorted(heights[height], key=lambda unit: box(unit).left)
+            rooms = [box(unit).left - box(previous).right
+                     for previous, unit in zip(line, line[1:])]
+            narrowest = max(0, min(rooms, default=0))
             row = [line[0]]
-            for previous, unit in zip(line, line[1:]):
-                room = unit.box.left - previous.box.right
-                if room >= min(unit.box.width(), previous.box.width()):
-                    rows.append(row)
+            for previous, unit, room in zip(line, line[1:], rooms):
+                missing = min(box(unit).width(), box(previous).width())
+                if kind in PASSIVE:
+                    missing += 2 * narrowest
+                ends = room >= missing
+                if kind == "cap_cmim":
+                    ends = ends and room > self._reach(kind)
+                if ends:
+                    lines.append(row)
                     row = []
                 row.append(unit)
-            rows.append(row)
-        return rows
+            lines.append(row)
+        return lines
 
     # Nets and dummies
 
