@@ -15,6 +15,7 @@ NETLISTS  := $(CELLS:%=build/netlist/%.spice)
 EXTRACTED := $(NPN_CELLS:%=build/extracted/%.spice) $(MIRRORS:%=build/extracted/%.spice) \
              $(PASSIVES:%=build/extracted/%.spice) $(INDUCTORS:%=build/extracted/%.spice)
 SOURCES   := $(wildcard brila/*.py brila/cells/*.py) brila/design/inductor_targets.toml
+EXTRACTOR := $(wildcard brila/*.py) brila/design/inductor_targets.toml
 DESIGN    := $(wildcard brila/design/*.py) brila/design/transformer_candidates.csv
 DEVICES   := brila/design/npn13g2_nx10.csv
 
@@ -40,7 +41,9 @@ $(GDS) $(NETLISTS) &: $(SOURCES) build/installed
 
 extract: $(EXTRACTED)
 
-build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice $(SOURCES)
+# A drawing left unchanged by brila.build keeps its time, so a change to one
+# generator extracts only its own cells again.
+build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice $(EXTRACTOR)
 	$(PYTHON) -m brila.extract $* --gds build/gds/$*.gds --schematic build/netlist/$*.spice \
 	    --out $@ --work build/extract/$*
 

@@ -17,13 +17,24 @@ its fingers, wherever that poly leads. The body of an nmos is the substrate
 node, and the body of a pmos is the node of its NWell's ntap net. Units
 that share a diffusion are read as one unit.
 
-An rppd's two ends land on the Cont cuts of the GatPoly head that carries
-each end's port, off the PolyRes body, and its bn is the substrate node. The
-ends are alike, so a call may list them in either order, and the line takes
-the call's order. A cap_cmim's top plate lands on the TopMetal1 over its MIM,
-which needs at least one Vmim cut, and its bottom plate on the Metal5 under
-the MIM. Each plate is one port, however many cuts it holds. The sizes of a
-MOS, rppd or cap_cmim unit are held to its call within half a grid step.
+The two ends of an rppd or rsil land on the Cont cuts of the GatPoly head
+that carries each end's port, off the body, and its bn is the substrate
+node. The body of an rppd is its PolyRes, and that of an rsil is where
+PolyRes and RES overlap, as the deck reads them. The ends are alike, so a
+call may list them in either order, and the line takes the call's order. A
+cap_cmim's top plate lands on the TopMetal1 over its MIM, which needs at
+least one Vmim cut, and its bottom plate on the Metal5 under the MIM. Each
+plate is one port, however many cuts it holds. The sizes of a MOS, resistor
+or cap_cmim unit are held to its call within half a grid step, and its ng
+or b exactly.
+
+A bent resistor's l is the mean length of its b + 1 straight stripes, which
+the model's leff joins with b bends of 2 w / kappa + ps each. The deck
+reports l + w for a bent PCell, and more where the PCell pushes its heads
+out of the body (b of 2 or more with ps under 0.4 um), so l is taken from
+the body's area A as (A / w - b (2 w + ps)) / (b + 1) with the deck's w, b
+and ps. The line of a bent resistor carries w, l, b and ps, and a call
+without ps means the models' 0.18 um.
 
 Resistance comes from klayout.pex with the ITF's sheet and via values.
 Capacitance is plate and edge fringe to the substrate, sidewall coupling on
@@ -33,11 +44,11 @@ Diffusion and poly shield nothing, and the fringe from one layer to another
 is left out, so the coupling between stacked nets reads low. The resistance
 of a MOS gate's poly lead, of the diffusions and of the NWell is not
 modelled, and the gate's poly and the diffusions carry no wire capacitance.
-The device models hold a cap_cmim's plate capacitance and an rppd's body
+The device models hold a cap_cmim's plate capacitance and a resistor's body
 capacitance. The MIM therefore shields TopMetal1 and TopMetal2 from Metal5
 and every layer below it, while the bottom plate's Metal5 to the substrate,
 the straps and a top metal over the plate's edge outside the MIM stay
-wiring. The rppd body is poly, which adds no wire capacitance and no
+wiring. A resistor's body is poly, which adds no wire capacitance and no
 resistance here.
 """
 
@@ -78,6 +89,7 @@ TERMINALS = {
     "sg13_hv_nmos": ("D", "G", "S", "B"),
     "sg13_hv_pmos": ("D", "G", "S", "B"),
     "rppd":         ("rppd_1", "rppd_2", "rppd_sub"),
+    "rsil":         ("rsil_1", "rsil_2", "rsil_sub"),
     "cap_cmim":     ("mim_top", "mim_btm"),
 }
 
@@ -86,6 +98,7 @@ ALIKE = {
     "sg13_hv_nmos": ("D", "S"),
     "sg13_hv_pmos": ("D", "S"),
     "rppd":         ("rppd_1", "rppd_2"),
+    "rsil":         ("rsil_1", "rsil_2"),
 }
 
 # Whole-number sizes beside w and l, each with its least value, which is also
@@ -94,6 +107,7 @@ COUNTS = {
     "sg13_hv_nmos": ("ng", 1),
     "sg13_hv_pmos": ("ng", 1),
     "rppd":         ("b",  0),
+    "rsil":         ("b",  0),
 }
 
 # Inductors: the deck's class, the schematic's model and the size parameters
@@ -112,6 +126,7 @@ SUBSTRATE_TERMINALS = {
     "inductor3":    "inductor3_sub",
     "sg13_hv_nmos": "B",
     "rppd":         "rppd_sub",
+    "rsil":         "rsil_sub",
 }
 WELL_TERMINALS = {
     "sg13_hv_pmos": "B",
@@ -122,10 +137,23 @@ MOS = ("sg13_hv_nmos", "sg13_hv_pmos")
 MOS_DIFFUSIONS = ("S", "D")
 
 # Passive classes of the deck, with w and l read from it
-PASSIVES = ("rppd", "cap_cmim")
-RESISTOR_ENDS = ("rppd_1", "rppd_2")
+PASSIVES = ("rppd", "rsil", "cap_cmim")
 MIM_VIA = "Vmim"
 MIM_COVER = "TopMetal1"         # the lowest metal above the MIM
+
+# Resistor classes: the two ends, and the layers whose overlap is the body
+RESISTOR_ENDS = {
+    "rppd": ("rppd_1", "rppd_2"),
+    "rsil": ("rsil_1", "rsil_2"),
+}
+RESISTOR_BODIES = {
+    "rppd": ("PolyRes",),
+    "rsil": ("PolyRes", "RES"),
+}
+BEND_SPACE = 0.18               # um, the models' ps where a call gives none
+
+# Sizes held to the call within half a grid step; the others are counts
+SPANS = ("w", "l", "ps")
 
 # The cut that lands each terminal on Metal1, and whether it lies over the
 # base block. A terminal not listed, such as the substrate, has no contact.
@@ -286,7 +314,8 @@ class Device:
     name: str = ""
     nodes: dict = field(default_factory=dict)   # terminal -> (net key, port group)
     sizes: dict = field(default_factory=dict)   # an inductor's w, s, d and nr_r, a MOS's w, l, ng,
-                                                # an rppd's w, l, b, a cap_cmim's w, l
+                                                # a resistor's w, l, b and, bent, its ps,
+                                                # a cap_cmim's w, l
     shapes: dict = field(default_factory=dict)  # terminal -> Region of its port shape
 
     @property
@@ -300,6 +329,10 @@ class Device:
     @property
     def passive(self) -> bool:
         return self.model.lower() in PASSIVES
+
+    @property
+    def resistor(self) -> bool:
+        return self.model.lower() in RESISTOR_ENDS
 
     @property
     def schematic_model(self) -> str:
@@ -352,6 +385,8 @@ def read_devices(database: Path, netlist: Path, cell: str) -> list:
             if model.lower() in COUNTS:
                 whole = COUNTS[model.lower()][0]
                 sizes[whole] = int(round(device.parameter(whole)))
+            if model.lower() in RESISTOR_ENDS and sizes["b"] > 0:
+                sizes["ps"] = device.parameter("ps")
             devices.append(Device(model, nets, 1, outline, sizes=sizes, shapes=shapes))
         else:
             devices.append(Device(model, nets, int(round(device.parameter("Nx"))), outline))
@@ -424,6 +459,47 @@ def mos_units(fingers: list, dbu: float) -> list:
         nets = {terminal: first.nets[terminal] for terminal in TERMINALS[first.model.lower()]}
         units.append(Device(first.model, nets, 1, outline, sizes=sizes, shapes=shapes))
     return units
+
+
+def stripe_lengths(layout: db.Layout, top: db.Cell, devices: list) -> None:
+    """Set the l of each bent resistor to its stripe length, from its body's area."""
+    bent = [device for device in devices if device.resistor and device.sizes["b"] > 0]
+    dbu = layout.dbu
+    bodies = {}
+    for device in bent:
+        model = device.model.lower()
+        if model not in bodies:
+            layers = {name: drawn(layout, top, name).merged() for name in RESISTOR_BODIES[model]}
+            bodies[model] = resistor_body(layers, model)
+        where = _where(device.outline, dbu)
+
+        # The deck's port shapes lie just outside the body, so each is grown
+        # by one database unit to touch it.
+        found = bodies[model]
+        for terminal in RESISTOR_ENDS[model]:
+            found = found.interacting(device.shapes[terminal].sized(1))
+        if found.count() != 1:
+            raise ExtractError(f"the bent {device.model} at {where} has {found.count()} "
+                               "bodies between its ends")
+        width, bends, space = (device.sizes[name] for name in ("w", "b", "ps"))
+        if width <= 0:
+            raise ExtractError(f"the deck gives the bent {device.model} at {where} "
+                               "no single width")
+        area = found.area() * dbu * dbu
+        length = (area / width - bends * (2 * width + space)) / (bends + 1)
+        if length <= 0:
+            raise ExtractError(f"the bent {device.model} at {where} has {area:.4g} um2 "
+                               f"of body for w={width:g}u b={bends} ps={space:g}u")
+        device.sizes["l"] = length
+
+
+def resistor_body(layers: dict, model: str) -> db.Region:
+    """The overlap of the merged body layers of one resistor class."""
+    first, *others = RESISTOR_BODIES[model]
+    body = layers[first]
+    for name in others:
+        body = body & layers[name]
+    return body
 
 
 def _device_lines(netlist: Path) -> int:
@@ -581,15 +657,18 @@ def mos_contacts(layout: db.Layout, top: db.Cell, device: Device, layers: dict) 
     return found
 
 
-def rppd_contacts(layout: db.Layout, device: Device, layers: dict) -> dict:
+def resistor_contacts(layout: db.Layout, device: Device, layers: dict) -> dict:
     """End -> Region of the Cont cuts on the GatPoly head of that end's port.
 
-    `layers` holds the merged Cont, GatPoly and PolyRes of the cell.
+    `layers` holds the merged Cont and GatPoly of the cell and the layers of
+    the resistor's body.
     """
-    heads = layers["GatPoly"] - layers["PolyRes"]
-    cuts = layers["Cont"].not_interacting(layers["PolyRes"])
+    model = device.model.lower()
+    body = resistor_body(layers, model)
+    heads = layers["GatPoly"] - body
+    cuts = layers["Cont"].not_interacting(body)
     found = {}
-    for terminal in RESISTOR_ENDS:
+    for terminal in RESISTOR_ENDS[model]:
         found[terminal] = cuts.interacting(heads.interacting(device.shapes[terminal]))
         if found[terminal].is_empty():
             raise ExtractError(f"a {device.model} at {_where(device.outline, layout.dbu)} "
@@ -666,8 +745,8 @@ def collect_nets(metal: Metal, devices: list, schematic: Schematic) -> dict:
     for device in devices:
         if device.mos:
             needed |= {"Cont", "Activ", "GatPoly"}
-        elif device.model.lower() == "rppd":
-            needed |= {"Cont", "GatPoly", "PolyRes"}
+        elif device.resistor:
+            needed |= {"Cont", "GatPoly", *RESISTOR_BODIES[device.model.lower()]}
         elif device.model.lower() == "cap_cmim":
             needed.add(MIM_VIA)
     layers = {name: drawn(layout, top, name).merged() for name in sorted(needed)}
@@ -697,9 +776,9 @@ def collect_nets(metal: Metal, devices: list, schematic: Schematic) -> dict:
         elif device.mos:
             contacts = {terminal: ("Metal1", cuts) for terminal, cuts
                         in mos_contacts(layout, top, device, layers).items()}
-        elif device.model.lower() == "rppd":
+        elif device.resistor:
             contacts = {terminal: ("Metal1", cuts) for terminal, cuts
-                        in rppd_contacts(layout, device, layers).items()}
+                        in resistor_contacts(layout, device, layers).items()}
         elif device.model.lower() == "cap_cmim":
             contacts = mim_contacts(metal, device, layers)
         else:
@@ -865,8 +944,9 @@ def name_devices(devices: list, nets: dict, schematic: Schematic, dbu: float) ->
     Calls on the same nets take their names in layout order, rows bottom up
     and each row left to right, which is the order the generators number in.
     A MOS call matches a unit on the same nets with its drain and source in
-    either order, as does an rppd call with its two ends, and the unit takes
-    the call's order. The sizes of MOS, rppd and cap_cmim units must agree.
+    either order, as does a resistor call with its two ends, and the unit
+    takes the call's order. The sizes of MOS, resistor and cap_cmim units must
+    agree.
     """
     wanted = defaultdict(list)
     for call in schematic.calls:
@@ -929,7 +1009,8 @@ def _match_key(model: str, names: dict) -> tuple:
 
 
 def call_sizes(call: Call) -> dict:
-    """w and l in um of a MOS, rppd or cap_cmim call, and its ng or b."""
+    """w and l in um of a MOS, resistor or cap_cmim call, its ng or b, and the
+    ps in um of a bent resistor."""
     parameters = {key.lower(): value for key, value in call.parameters.items()}
     sizes = {}
     for name in ("w", "l"):
@@ -949,21 +1030,34 @@ def call_sizes(call: Call) -> dict:
         except ValueError:
             raise ExtractError(f"schematic call {call.name} has {counted}={text}") from None
         written = f" {counted}={text}"
-    if (counted and sizes[counted] < least) or sizes["w"] <= 0 or sizes["l"] <= 0:
+
+    # Bend spacing, which the models read only when b is above 0
+    space = BEND_SPACE
+    if call.model.lower() in RESISTOR_ENDS and "ps" in parameters:
+        try:
+            space = model_match.number(parameters["ps"]) * 1e6
+        except ValueError:
+            raise ExtractError(f"schematic call {call.name} has ps={parameters['ps']}") from None
+        written += f" ps={parameters['ps']}"
+    if (counted and sizes[counted] < least) or sizes["w"] <= 0 or sizes["l"] <= 0 \
+            or space <= 0:
         raise ExtractError(f"schematic call {call.name} has w={parameters['w']} "
                            f"l={parameters['l']}{written}")
+    if call.model.lower() in RESISTOR_ENDS and sizes["b"] > 0:
+        sizes["ps"] = space
     return sizes
 
 
 def _size_key(sizes: dict) -> tuple:
     step = tech.grid()
-    counts = tuple(sizes[name] for name in sorted(sizes) if name not in ("w", "l"))
-    return (round(sizes["w"] / step), round(sizes["l"] / step)) + counts
+    counts = tuple(sizes[name] for name in sorted(sizes) if name not in SPANS)
+    space = (round(sizes["ps"] / step),) if "ps" in sizes else ()
+    return (round(sizes["w"] / step), round(sizes["l"] / step)) + counts + space
 
 
-def _lengths(sizes: dict) -> tuple:
+def _lengths(sizes: dict, names=("w", "l")) -> tuple:
     step = tech.grid()
-    return tuple(round(sizes[name] / step) * step for name in ("w", "l"))
+    return tuple(round(sizes[name] / step) * step for name in names)
 
 
 def mos_settings(sizes: dict) -> str:
@@ -973,11 +1067,14 @@ def mos_settings(sizes: dict) -> str:
 
 
 def passive_settings(sizes: dict) -> str:
-    """w and l as mos_settings writes them, and an rppd's b where it is not 0."""
+    """w and l as mos_settings writes them, and a resistor's b and ps where b
+    is not 0."""
     width, length = _lengths(sizes)
     text = f"w={width:.6g}u l={length:.6g}u"
     if sizes.get("b"):
         text += f" b={sizes['b']}"
+    if "ps" in sizes:
+        text += f" ps={_lengths(sizes, ('ps',))[0]:.6g}u"
     return text
 
 
@@ -985,10 +1082,11 @@ def _match_sizes(device: Device, sizes: dict, call: Call, dbu: float) -> None:
     # Drawn sizes sit on the grid, so half a step separates rounding from a
     # real difference.
     step = tech.grid()
-    counts = [name for name in sizes if name not in ("w", "l")]
-    same = (abs(device.sizes["w"] - sizes["w"]) < step / 2
-            and abs(device.sizes["l"] - sizes["l"]) < step / 2
-            and all(device.sizes[name] == sizes[name] for name in counts))
+    spans = [name for name in SPANS if name in sizes or name in device.sizes]
+    counts = [name for name in sizes if name not in SPANS]
+    same = (all(name in sizes and name in device.sizes
+                and abs(device.sizes[name] - sizes[name]) < step / 2 for name in spans)
+            and all(device.sizes.get(name) == sizes[name] for name in counts))
     if not same:
         written = mos_settings if device.mos else passive_settings
         raise ExtractError(f"{call.name} is a {device.schematic_model} {written(sizes)} "
@@ -1226,6 +1324,7 @@ def extract(cell: str, gds: Path, schematic_path: Path, work: Path) -> Result:
     layout, top = read_layout(gds, cell)
     database, deck_netlist = run_deck(gds, schematic_path, cell, work)
     devices = read_devices(database, deck_netlist, cell)
+    stripe_lengths(layout, top, devices)
 
     # Nets and device names
     metal = Metal(layout, top)

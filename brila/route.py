@@ -75,6 +75,12 @@ class Drawing:
     def region(self, name: str, region: db.Region) -> None:
         self.cell.shapes(self.index(name)).insert(region)
 
+    def merged_boxes(self, name: str, key=None) -> list:
+        """Boxes in um of the merged shapes of a layer, the cell's subcells included."""
+        region = db.Region(self.cell.begin_shapes_rec(self.index(name))).merged()
+        boxes = [polygon.bbox().to_dtype(self.layout.dbu) for polygon in region.each()]
+        return sorted(boxes, key=key) if key else boxes
+
     def label(self, metal: str, text: str, shape: db.DBox) -> None:
         """Pin shape and text of a port on a metal layer."""
         self.box(f"{metal}.pin", shape.left, shape.bottom, shape.right, shape.top)

@@ -115,13 +115,16 @@ below.
    * - R8
      - With Magic's default extraction the pair's offset is zero by
        construction, and Magic gives no wire resistance around an
-       npn13G2 even with ``"rc"``.
+       npn13G2 even with ``"rc"``. The rppd array's ratio is the same.
      - minor
-     - The npn13G2 cells name the own extraction, which adds wire
-       resistance from the drawn straps.
+     - The npn13G2 cells and the passive arrays name the own extraction,
+       which adds wire resistance from the drawn straps.
      - ``tests/test_pair_offset.py`` moves the emitter pin of npn_pair_n1
        off its centre and must see pair.offset_abs_mv rise by the hand
-       value of the trunk resistance.
+       value of the trunk resistance. ``tests/test_passive_ratio.py``
+       draws half B's tracks of both rppd arrays a quarter as wide and
+       must see half B rise by the hand value of its straps, and the
+       fault rppd_track_quartered fails rppd_array_p10_w2_l5p4_ratio.
    * - R9
      - Cutting the Monte Carlo count to fit CI breaks the lock.
      - minor

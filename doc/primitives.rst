@@ -3,9 +3,9 @@
    primitives.rst  datasheet of the brila primitives
    ==========================================================================
 
-=============================================================================
-Brila primitives: npn13G2 cells, sg13_hv mirrors, ring, spirals, transformers
-=============================================================================
+================================================================================
+Brila primitives: npn13G2 cells, sg13_hv mirrors, passive arrays, ring, windings
+================================================================================
 
 1. Design
 =========
@@ -38,6 +38,36 @@ source and drain lie on the body net. A ptap ring closes the nmos mirror,
 and an ntap ring closes the pmos mirror in one NWell that holds every unit.
 One ThickGateOx shape covers all units, so that no gap between them falls
 under the kit's oxide spacing.
+
+Each rppd array is a pair of matched resistors of N equal rppd units,
+every unit its own instance of the kit's PCell, standing upright in one
+row. The two halves alternate along the row, a dummy unit ends it on each
+side, and a ptap ring closes the cell, to which each dummy's heads are
+tied on Metal1. The units of a half are joined in parallel for a low value
+such as the LNA's load, or in series for a bias resistor. Metal1 risers
+lead from each head to Metal2 tracks above and below the row. The routing
+of half B is that of half A turned through 180 degrees about the row's
+centre. The turn maps the row onto itself with A and B exchanged, so both
+halves see the same risers, vias and tracks, and their ratio holds
+whatever those cost. The joints inside a series half carry text labels
+with their net names, by which the own extraction matches them to the
+schematic.
+
+Each cap_cmim array is a pair of matched capacitors of N equal cap_cmim
+units, every unit its own instance of the kit's PCell. The core holds two
+rows in the pair's ABBA and BAAB pattern, so every column holds one unit
+of each half, and a ring of dummy units surrounds it. A channel between
+the core rows carries each half's top-plate bus on TopMetal2 and its
+bottom-plate bus on Metal4, reached by TopMetal1 and Metal5 stubs from the
+units. The upper row's stubs and half B's buses are the lower row's stubs
+and half A's buses turned about the array's centre, which again exchanges
+the halves. The turn maps ABBA..ABBA onto BAAB..BAAB only when the row
+holds a multiple of four units, so N is such a multiple. Each dummy's top
+plate is shorted to its bottom plate by TopVia1 in a tab beyond the unit,
+and a via stack takes the tab down to the ring. Every unit gets its own
+TopMetal1 cover 0.04 um beyond its MIM, because the PCell's cover shrinks
+to its Vmim array at some sides (0.48 um inside the MIM at 6 um), and a
+stub that crossed the MIM's edge beside it would break MIM.e.
 
 The cells signed off in this release are listed below, with their size
 from the GDS that ``make gds`` writes.
@@ -73,6 +103,22 @@ from the GDS that ``make gds`` writes.
      - 2 input and 8 output, W 6 um, L 2 um
      - DBBABBD / DBBABBD
      - 51.8 x 23.0, 51.9 x 23.1
+   * - rppd_array_s4_w1_l7p47
+     - 4 a side in series, W 1 um, L 7.47 um
+     - DABABABABD
+     - 28.0 x 22.7
+   * - rppd_array_p10_w2_l5p4
+     - 10 a side in parallel, W 2 um, L 5.4 um
+     - DABAB..ABD, 22 units
+     - 74.0 x 36.6
+   * - cmim_array_n8_w6
+     - 8 a side, 6 um square
+     - DDDDDDDDDD / DABBAABBAD / DBAABBAABD / DDDDDDDDDD
+     - 88.0 x 48.6
+   * - cmim_array_n4_w10
+     - 4 a side, 10 um square
+     - DDDDDD / DABBAD / DBAABD / DDDDDD
+     - 80.0 x 64.6
    * - guard_ring_20x10
      - none
      - ring of 0.8 um around a 20 um by 10 um box
@@ -101,6 +147,13 @@ The ports of each cell are given below in the order of the netlist line.
    * - hv_mirror (pmos)
      - IN OUT S WELL
      - diode-connected input, output, common source, ntap ring and well
+   * - rppd_array
+     - A1 A2 B1 B2 SUB
+     - the two ends of half A, the two ends of half B, substrate ring
+   * - cmim_array
+     - TA BA TB BB SUB
+     - top and bottom plate of half A, top and bottom plate of half B,
+       substrate ring
    * - guard_ring
      - SUB
      - the ring
@@ -116,6 +169,11 @@ The ports of each cell are given below in the order of the netlist line.
 Collector and base pins of side A sit at the left end of their trunks and
 those of side B at the right end. The emitter pin sits at the middle of the
 emitter trunk, so that both sides see the same emitter wiring.
+
+The pins of half A of a passive array sit at the left of the cell and
+those of half B at the right. Turning the cell about its centre takes A1
+onto B2 and A2 onto B1, and TA onto TB and BA onto BB, so a bench that
+drives A1 and B2 and senses A2 and B1 sees both rppd halves alike.
 
 3. Parameters and limits
 ========================
@@ -150,6 +208,18 @@ ValueError that names the parameter and its range.
    * - mirror unit width and length
      - 1 to 20 um and 0.5 to 10 um, each finger on the 0.005 um grid
      - the kit's hv device limits, rounded inward
+   * - rppd units a half
+     - 1 to 16 in parallel, 2 to 16 in series
+     - generator
+   * - rppd unit width and length
+     - 0.5 to 10 um and 0.5 to 100 um, on the 0.005 um grid
+     - Rppd_a, generator
+   * - cap_cmim units a half
+     - 4, 8, 12 or 16
+     - the turned routing
+   * - cap_cmim unit side
+     - 6 to 30 um, on the 0.005 um grid
+     - two stubs side by side in half a unit, slit rule Slt.c at 30 um
    * - ring inner width and height
      - 0.70 um or more
      - one contact and its spacing on each side (Cnt_a, Cnt_c, Cnt_b1)
@@ -223,14 +293,34 @@ The last column comes from ``signoff sim signoff/primitives.toml nmirror
 extraction. The 1:4 mirrors take the same unit with two input units, so
 each unit carries 20 uA and its output is 160 uA.
 
+The two rppd arrays are built from the LNA's own units. The unit of
+rppd_array_s4_w1_l7p47 is the 1 um by 7.47 um bias unit of about 2 kohm
+(the PCell labels it 2000.6 ohm), so each series half is about 8 kohm.
+rppd_array_p10_w2_l5p4 is the LNA's load, ten 2 um by 5.4 um units of
+734.9 ohm in parallel a half. A parallel half's tracks carry its whole
+current, so they are 6 um wide, which keeps the straps at about 1 % of a
+73 ohm half. The jumpers of a series half are 2 um wide. The unit values
+follow the model card at tt, 260 ohm a square over L / (W + 0.006 um) and
+35 ohm um / W for each head. The cap_cmim unit holds 1.5 fF/um2 over its
+area and 0.04 fF/um along its edge at tt, so a half of cmim_array_n8_w6
+is 439.7 fF, and a half of cmim_array_n4_w10 is 606.4 fF, near the LNA's
+Cbe of 0.60 pF.
+
+Each ratio bench works at one voltage drawn from the supply. The rppd
+bench puts a tenth of the supply across each half and reads its current,
+and the cap_cmim bench drives each half's top plate with 1 V of AC at
+10 MHz while the other ports sit at AC ground and half the supply. Each
+bench prints both halves, ratio_error_pct = (A / B - 1) x 100 and its
+magnitude.
+
 4. Sign-off results
 ===================
 
 The figures below come from ``signoff run signoff/primitives.toml`` on this
-machine, after ``make extract``. The run took 62 s of wall time on eight
+machine, after ``make extract``. The run took 102 s of wall time on six
 cores and ended ``SIGNOFF OPEN``, with every open item on
-``signoff/pending``. DRC and pex passed on all thirteen cells, and LVS on
-all but the lone ring. The five planted faults were caught.
+``signoff/pending``. DRC and pex passed on all seventeen cells, and LVS on
+all but the lone ring. The six planted faults were caught.
 
 .. list-table::
    :header-rows: 1
@@ -279,14 +369,61 @@ all but the lone ring. The five planted faults were caught.
      - within +-5 %, mean +- 3 sigma
      - -0.90 % to 0.88 % over 30 samples
      - hv_pmirror_1to4
+   * - rppd_ratio
+     - 0.5 % at most
+     - 3.5e-9 %, worst of tt, slow_cold and fast_hot
+     - rppd_array_s4_w1_l7p47
+   * - rppd_array_p10_w2_l5p4_ratio (own)
+     - 0.5 % at most
+     - 4.6e-11 % at fast_hot
+     - rppd_array_p10_w2_l5p4
+   * - cmim_ratio
+     - 0.5 % at most
+     - 1.2e-7 % at fast_hot
+     - cmim_array_n8_w6
+   * - cmim_array_n4_w10_ratio (own)
+     - 0.5 % at most
+     - 8.0e-13 % at slow_cold
+     - cmim_array_n4_w10
    * - guard_rings, dummies
      - 0
      - 0 on every cell that holds them
-     - the eight transistor cells and the lone ring
+     - the eight transistor cells, the four passive arrays and the lone ring
    * - latchup, wide_space
      - 0
      - 0 on every cell
-     - all thirteen
+     - all seventeen
+
+The ratio rows read almost nothing, because the turned routing makes the
+two halves one drawing, and what is left is the rounding of the extraction
+and the simulator. The rows can still fail, as the planted strap of
+section 5 shows. The value of one half at each corner is given below, read
+from ``signoff sim signoff/primitives.toml BENCH --corner CORNER`` on the
+own extraction. The other half reads the same to the digits shown.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell (bench)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - rppd_array_s4_w1_l7p47 (rarray), ohm
+     - 7969.1
+     - 8673.6
+     - 7263.4
+   * - rppd_array_p10_w2_l5p4 (rarray_p10), ohm
+     - 74.04
+     - 80.51
+     - 67.58
+   * - cmim_array_n8_w6 (carray), fF
+     - 461.1
+     - 504.2
+     - 418.0
+   * - cmim_array_n4_w10 (carray_n4), fF
+     - 622.0
+     - 681.9
+     - 562.1
 
 The input of each mirror at its bench takes the voltage below from the
 supply, V_GS for the nmos mirrors and V_SG for the pmos mirrors, read from
@@ -364,6 +501,35 @@ not traced.
      - 76.83
      - 64.07
      - 350
+   * - rppd_array_s4_w1_l7p47
+     - 16.42
+     - 29.54
+     - 233
+   * - rppd_array_p10_w2_l5p4
+     - 113.66
+     - 151.93
+     - 2569
+   * - cmim_array_n8_w6
+     - 71.10
+     - 104.20
+     - 1345
+   * - cmim_array_n4_w10
+     - 56.17
+     - 83.00
+     - 889
+
+Magic's figures for the four passive arrays come from ``signoff run`` on a
+scratch configuration that lists them without an extracted netlist, with
+``--only drc,lvs,pex``. Magic holds the poly of each rppd body as a
+floating net with its own capacitance, 13.11 fF in rppd_array_s4_w1_l7p47
+and 34.33 fF in rppd_array_p10_w2_l5p4, which the own extraction leaves to
+the kit's model. Without those nets Magic reads 16.43 fF and 117.6 fF. On
+the cap_cmim arrays the own extraction reads 32 % below Magic's. The top
+plate TA of cmim_array_n4_w10 carries 15.6 fF of wiring in the own
+extraction and 27.4 fF in Magic's. The largest difference lies between the
+top and bottom plates of one half, 1.7 fF against 7.6 fF, and the next
+between the two top plates, 6.2 fF against 8.8 fF. The cause was not
+traced.
 
 5. Checks against a second method
 =================================
@@ -392,6 +558,55 @@ kit's model. The source net gives -13.1 uV, so the hand value is
 test holds the two within 30 %. The 1:1 mirrors read 3.1e-5 % or less,
 since their A and B units sit at the same mean place along the source
 trunk. The mirrors' spread is compared with its hand value in section 3.
+
+The passive arrays are held to their own drawing and to hand values by
+three tests. ``tests/test_passive_arrays.py`` turns each drawn array
+through 180 degrees about its centre and compares every layer with the
+original. Nothing is left over but the SUB pin, and each pin of half A
+lands on its pin of half B.
+
+``tests/test_passive_ratio.py`` extracts each rppd array, runs its bench at
+tt on the extraction and on the generator's schematic, and compares the
+difference of each half with a hand value of its straps. A parallel track
+is a ladder tapped at every other unit pitch, and with each tap drawing an
+equal share it adds R_lead + R_step (N - 1)(2N - 1) / (6N), where R_lead
+is the track from the pin to the first tap and R_step the track between
+two taps. The risers and their Via1 cuts, counted in the GDS, add their
+resistance divided by N. A series half adds each jumper's two risers, two
+via arrays and track, and its two leads to the pins. Sheet and via values
+come from the ITF. The test holds the two within 15 %. The values below
+come from the test's own functions, run once on this machine at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Extracted less schematic (ohm)
+     - Hand value (ohm)
+   * - rppd_array_p10_w2_l5p4
+     - 0.763
+     - 0.715
+   * - rppd_array_s4_w1_l7p47
+     - 12.44
+     - 11.62
+
+For each cap_cmim array the same test takes the bench's capacitance of a
+half at tt against N times the unit's model value plus the capacitors that
+the extraction writes from that half's top-plate nodes to other nets. This
+gives 439.68 fF and 21.44 fF against 461.12 fF on cmim_array_n8_w6, and
+606.40 fF and 15.62 fF against 622.02 fF on cmim_array_n4_w10, held within
+0.5 %. A TopMetal2 plate of 20 um square added to the end of TB's bus
+moves carray's ratio error by the capacitance that the extraction adds to
+TB, within 2 %, and with the sign of a larger B.
+
+The planted fault rppd_track_quartered, tests/faults/rppd_track_quartered.patch,
+draws the Metal2 tracks of half B a quarter as wide, with their vias, pins
+and net names. The same test compares B's added resistance with the
+difference of the two hand values. It is 30.06 ohm against 30.33 ohm on
+rppd_array_s4_w1_l7p47, whose ratio error moves to -0.376 %, and 2.089 ohm
+against 2.039 ohm on rppd_array_p10_w2_l5p4, whose ratio error moves to
+-2.74 % at tt. Signoff's fault run on the patched copy fails
+rppd_array_p10_w2_l5p4_ratio at all three corners, with 2.53 % to 3.00 %.
 
 6. Spirals and transformers
 ===========================
@@ -718,7 +933,7 @@ winding does. One violation is one edge pair.
      - 5.0
      - 50.0
 
-Both measurements gave 0 on all thirteen cells in the run of section 4.
+Both measurements gave 0 on all seventeen cells in the run of section 4.
 ``tests/test_rules_latchup.py`` and ``tests/test_rules_spacing.py`` hold
 them to cases just inside and just past each limit, drawn on the
 0.005 um grid, such as a tie at 19.995 um and at 20.005 um, and a gap of
@@ -732,6 +947,25 @@ ties reaches up to 21.7 um between the axes. The fourth is a gap between
 two Metal1 lines that are both wide, which the deck's shielded check never
 sees and the own measurement checks in a second step.
 
+The ring and dummy counts of brila/rules/structure.py cover the passive
+arrays too. An rppd unit is a resistor body as the kit's deck derives it,
+whose terminals are its two GatPoly heads. A cap_cmim unit is a MIM, whose
+terminals are the MIM itself and the Metal5 plate that covers it, and a
+TopVia1 over a MIM counts as its Vmim, as in the deck, so a top plate never
+joins its bottom plate through the trace. Both kinds need a closed ptap
+ring, and a dummy is a unit whose terminals all lie on the ring's net. Each
+end of an rppd row must be a dummy. A cap_cmim group must be ringed, so
+each end of its rows and of its columns must be a dummy, and only a gap of
+more than 20 um ends a row or column, which lets the bus channel pass.
+``tests/test_rules_structure_passives.py`` draws both kinds from the kit's
+PCells with each kind of faulty dummy, an open ring and no ring, and runs
+the kit's LVS deck on each lone unit to see that a unit counts as a dummy
+exactly when the deck puts all its terminals on SUB.
+``tests/test_passive_arrays.py`` removes an end dummy of
+rppd_array_s4_w1_l7p47 and an edge dummy of cmim_array_n8_w6, and cuts
+the ties of a dummy of rppd_array_p10_w2_l5p4, and counts one missing
+dummy in each case.
+
 11. Open items
 ==============
 
@@ -744,6 +978,16 @@ resistance in gate poly, diffusion or NWell, so the gate lead and the
 source and drain diffusions of a mirror unit are ideal. Each terminal of
 a mirror unit is one node, which joins its two source strips at the
 device.
+
+The ratio rows of the passive arrays give the systematic error only. The
+spread of the ratio over mismatch samples is not characterised yet. The
+own extraction names the nets of a cell only by their labels, so every
+inner net of an array carries one. It also takes the LNA's rsil and bent
+rppd and rsil units, whose l it reads from the body's area, since the kit's
+deck reports l + w or more for a bent PCell. The kit's rsil PCell draws no
+bend, so a bent rsil was tried only as a bent rppd drawing turned into
+rsil, without DRC. The cap_cmim ring check cannot see a missing core unit
+of 6 to 16 um, whose gap is under 20 um and ends no row.
 
 The inductor model takes the current as uniform across each piece at
 2.44 GHz and leaves out the substrate's resistance, the eddy currents in

@@ -28,6 +28,18 @@ def extracted(gds, schematic, folder):
     return path
 
 
+def deck_of(gds, folder):
+    """The lvsdb and netlist that `extracted` left from the kit's deck."""
+    work = folder / "work" / gds.stem
+    return work / f"{gds.stem}.lvsdb", work / f"{gds.stem}_extracted.cir"
+
+
+def on_the_deck(monkeypatch, deck):
+    # The deck's devices and nets do not depend on the schematic, so a changed
+    # call is checked against the fixture's one deck run.
+    monkeypatch.setattr(extract, "run_deck", lambda *arguments: deck)
+
+
 def device_lines(path):
     return {words[0]: words[1:] for words in elements(path)["X"]}
 
@@ -54,12 +66,13 @@ def rewritten(schematic, folder, old, new):
 @pytest.fixture(scope="module")
 def nmos(tmp_path_factory):
     folder = tmp_path_factory.mktemp("nmos")
-    return cases.single(folder / "drawn", "nmosHV", 2)
+    gds, schematic = cases.single(folder / "drawn", "nmosHV", 2)
+    return gds, schematic, extracted(gds, schematic, folder), deck_of(gds, folder)
 
 
-def test_nmos_unit_line_carries_nets_and_sizes(nmos, tmp_path):
-    gds, schematic = nmos
-    lines = device_lines(extracted(gds, schematic, tmp_path))
+def test_nmos_unit_line_carries_nets_and_sizes(nmos):
+    _, _, out, _ = nmos
+    lines = device_lines(out)
     assert list(lines) == ["XM1"]
     nodes, rest = lines["XM1"][:4], lines["XM1"][4:]
     assert [net_of(node) for node in nodes] == ["D", "G", "S", "SUB"]
@@ -67,8 +80,9 @@ def test_nmos_unit_line_carries_nets_and_sizes(nmos, tmp_path):
     assert rest == ["sg13_hv_nmos", *SIZES.split(), "ng=2"]
 
 
-def test_nmos_unit_takes_drain_and_source_in_the_schematic_order(nmos, tmp_path):
-    gds, schematic = nmos
+def test_nmos_unit_takes_drain_and_source_in_the_schematic_order(nmos, tmp_path, monkeypatch):
+    gds, schematic, _, deck = nmos
+    on_the_deck(monkeypatch, deck)
     swapped = rewritten(schematic, tmp_path / "swapped", "XM1 D G S SUB", "XM1 S G D SUB")
     nodes = device_lines(extracted(gds, swapped, tmp_path))["XM1"][:4]
     assert [net_of(node) for node in nodes] == ["S", "G", "D", "SUB"]
@@ -111,8 +125,9 @@ def test_dummy_missing_from_schematic_fails(tmp_path):
 
 @pytest.mark.parametrize("drawn, wrong", [("w=4u", "w=4.005u"), ("w=4u", "w=3.995u"),
                                           ("l=2u", "l=2.005u"), ("ng=2", "ng=1")])
-def test_schematic_size_off_the_drawn_unit_fails(nmos, tmp_path, drawn, wrong):
-    gds, schematic = nmos
+def test_schematic_size_off_the_drawn_unit_fails(nmos, tmp_path, monkeypatch, drawn, wrong):
+    gds, schematic, _, deck = nmos
+    on_the_deck(monkeypatch, deck)
     changed = rewritten(schematic, tmp_path / "wrong", drawn, wrong)
     with pytest.raises(extract.ExtractError) as raised:
         extracted(gds, changed, tmp_path)
@@ -122,15 +137,18 @@ def test_schematic_size_off_the_drawn_unit_fails(nmos, tmp_path, drawn, wrong):
 
 
 @pytest.mark.parametrize("width", ["4000n", "4.002u"])
-def test_schematic_width_within_half_a_grid_step_passes(nmos, tmp_path, width):
-    gds, schematic = nmos
+def test_schematic_width_within_half_a_grid_step_passes(nmos, tmp_path, monkeypatch, width):
+    gds, schematic, _, deck = nmos
+    on_the_deck(monkeypatch, deck)
     same = rewritten(schematic, tmp_path / "same", "w=4u", f"w={width}")
     assert device_lines(extracted(gds, same, tmp_path))["XM1"][5] == "w=4u"
 
 
 @pytest.mark.parametrize("drawn, garbled", [("w=4u ", ""), ("w=4u", "w=four")])
-def test_schematic_call_without_a_readable_width_fails(nmos, tmp_path, drawn, garbled):
-    gds, schematic = nmos
+def test_schematic_call_without_a_readable_width_fails(nmos, tmp_path, monkeypatch, drawn,
+                                                      garbled):
+    gds, schematic, _, deck = nmos
+    on_the_deck(monkeypatch, deck)
     changed = rewritten(schematic, tmp_path / "garbled", drawn, garbled)
     with pytest.raises(extract.ExtractError, match="schematic call XM1 (gives no w|has w=four)"):
         extracted(gds, changed, tmp_path)

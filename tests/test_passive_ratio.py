@@ -12,7 +12,7 @@ import pytest
 from brila import tech
 from brila.cells import rppd_array
 from brila.pcell import new_layout
-from test_pair_offset import ROOT, _extracted, _run
+from test_pair_offset import ROOT, _run
 from tolerance import assert_held
 
 PATCH = ROOT / "tests" / "faults" / "rppd_track_quartered.patch"
@@ -58,22 +58,38 @@ def _bench(cell: str, netlist: Path, work: Path) -> dict:
     return figures
 
 
+def _drawn(tree: Path, work: Path, cells: list) -> None:
+    """Draw the cells with the generators of `tree`, in one run."""
+    _run([sys.executable, "-m", "brila.build", *cells, "--gds", work / "gds",
+          "--netlist", work / "netlist"], tree)
+
+
+def _extract(cell: str, work: Path) -> Path:
+    """The product's own extraction of a cell drawn into `work`."""
+    out = work / "extracted" / f"{cell}.spice"
+    _run([sys.executable, "-m", "brila.extract", cell, "--gds", work / "gds" / f"{cell}.gds",
+          "--schematic", work / "netlist" / f"{cell}.spice", "--out", out,
+          "--work", work / "extract" / cell], ROOT)
+    return out
+
+
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     """Bench figures on the schematic and on the own extraction of each array."""
+    work = tmp_path_factory.mktemp("arrays")
+    _drawn(ROOT, work, list(BENCHES))
     found = {}
     for cell in BENCHES:
-        work = tmp_path_factory.mktemp(cell)
-        extracted = _extracted(ROOT, work, cell)
+        extracted = _extract(cell, work)
         schematic = work / "netlist" / f"{cell}.spice"
-        found[cell] = {"extracted": _bench(cell, extracted, work / "run_extracted"),
-                       "schematic": _bench(cell, schematic, work / "run_schematic"),
+        found[cell] = {"extracted": _bench(cell, extracted, work / cell / "extracted"),
+                       "schematic": _bench(cell, schematic, work / cell / "schematic"),
                        "netlist": extracted, "gds": work / "gds" / f"{cell}.gds"}
     return found
 
 
 # --------------------------------------------------------------------------
-# rppd straps by hand
+# rppd straps against hand values
 # --------------------------------------------------------------------------
 
 def _cuts(gds: Path, cell: str, area: db.DBox, turned: bool) -> int:
@@ -208,7 +224,7 @@ def test_plate_added_to_one_half_reads_in_the_ratio(runs, tmp_path):
     gds = work / "gds" / f"{cell}.gds"
     layout.write(str(gds))
     shutil.copytree(runs[cell]["gds"].parent.parent / "netlist", work / "netlist")
-    netlist = _extract_copy(cell, work)
+    netlist = _extract(cell, work)
     figures = _bench(cell, netlist, work / "run")
 
     added = _wiring_farads(netlist, "TB") - _wiring_farads(runs[cell]["netlist"], "TB")
@@ -217,13 +233,6 @@ def test_plate_added_to_one_half_reads_in_the_ratio(runs, tmp_path):
     assert figures["ratio_error_pct"] < 0
     assert_held(figures["ratio_error_pct"], expected, 0.02)
 
-
-def _extract_copy(cell: str, work: Path) -> Path:
-    out = work / "extracted" / f"{cell}.spice"
-    _run([sys.executable, "-m", "brila.extract", cell, "--gds", work / "gds" / f"{cell}.gds",
-          "--schematic", work / "netlist" / f"{cell}.spice", "--out", out,
-          "--work", work / "extract"], ROOT)
-    return out
 
 
 # --------------------------------------------------------------------------
@@ -241,12 +250,9 @@ def quartered(tmp_path_factory):
     tree = work / "tree"
     shutil.copytree(ROOT / "brila", tree / "brila", ignore=shutil.ignore_patterns("__pycache__"))
     _run(["patch", "-p1", "-i", PATCH], tree)
-    found = {}
-    for cell in SIZES:
-        folder = work / cell
-        found[cell] = (_bench(cell, _extracted(tree, folder, cell), folder / "run"),
-                       folder / "gds" / f"{cell}.gds")
-    return found
+    _drawn(tree, work, list(SIZES))
+    return {cell: (_bench(cell, _extract(cell, work), work / cell), work / "gds" / f"{cell}.gds")
+            for cell in SIZES}
 
 
 @pytest.mark.parametrize("cell", list(SIZES))

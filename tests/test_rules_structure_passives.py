@@ -66,7 +66,7 @@ def test_rppd_row_missing_one_end_dummy(tmp_path, pattern, side, column):
     assert finding.text.startswith(f"{side} end of a row of 6 rppd units")
     assert "head not on a substrate tie" in finding.text
 
-    # Body centre by hand, 1 um bodies 1 um apart
+    # Hand value of the body centre, 1 um bodies 1 um apart
     assert finding.x == pytest.approx(column * (1.0 + 1.0) + 0.5)
     assert finding.y == pytest.approx(7.47 / 2)
     centre = drawn["centres"][column]
@@ -150,7 +150,7 @@ def test_cmim_grid_missing_one_end_dummy(tmp_path, pattern, text, place):
     finding = only(result, "dummy")
     assert finding.text.startswith(f"{text} of 4 cap_cmim units")
 
-    # MIM centre by hand, 10 um MIM in an 11.2 um plate, plates 2 um apart
+    # Hand value of the MIM centre, 10 um MIM in an 11.2 um plate, plates 2 um apart
     row, column = place
     assert finding.x == pytest.approx(column * 13.2 + 5.0)
     assert finding.y == pytest.approx(row * 13.2 + 5.0)

@@ -21,7 +21,7 @@ import klayout.db as db
 
 from brila import pcell, place, route, tech
 from brila.cells import guard_ring
-from brila.cells.built import Built
+from brila.cells.built import Built, size_label
 
 PORTS = ["TA", "BA", "TB", "BB", "SUB"]
 UNITS_RANGE = (4, 16)               # a multiple of four, see check()
@@ -65,11 +65,7 @@ def check(units: int, side: float) -> None:
 
 
 def name(units: int, side: float) -> str:
-    return f"cmim_array_n{units}_w{_size(side)}"
-
-
-def _size(value: float) -> str:
-    return f"{value:g}".replace(".", "p")
+    return f"cmim_array_n{units}_w{size_label(side)}"
 
 
 # --------------------------------------------------------------------------
@@ -80,23 +76,19 @@ def _size(value: float) -> str:
 class Unit:
     cell: db.Cell
     mim: db.DBox            # unit-local um
-    plate: db.DBox          # Metal5 bottom plate
-    cover: db.DBox          # TopMetal1 over the MIM
 
 
 def unit(layout: db.Layout, side: float) -> Unit:
     cell = pcell.pcell(layout, "cmim", {"w": f"{side:g}u", "l": f"{side:g}u"})
     drawing = route.Drawing(layout, cell)
-
-    def merged(layer):
-        region = db.Region(cell.begin_shapes_rec(drawing.index(layer))).merged()
-        return [polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()]
-
-    mim, plate, cover = merged("MIM"), merged("Metal5"), merged("TopMetal1")
+    mim, plate, cover = (drawing.merged_boxes(layer) for layer in ("MIM", "Metal5", "TopMetal1"))
     if len(mim) != 1 or len(plate) != 1 or len(cover) != 1:
         raise RuntimeError(f"cmim: expected one MIM, Metal5 and TopMetal1 shape, found "
                            f"{len(mim)}, {len(plate)} and {len(cover)}")
-    return Unit(cell, mim[0], plate[0], cover[0])
+    if abs(mim[0].left - plate[0].left - PLATE_MARGIN) > 1e-6:
+        raise RuntimeError(f"cmim: the Metal5 plate reaches {mim[0].left - plate[0].left:g} um "
+                           f"past the MIM, the generator assumes {PLATE_MARGIN} um")
+    return Unit(cell, mim[0])
 
 
 # --------------------------------------------------------------------------
@@ -278,11 +270,13 @@ def _reach_ring(drawing: route.Drawing, tab: db.DBox, inner: db.DBox, reach: flo
                  "bottom": tab.bottom - inner.bottom, "top": inner.top - tab.top}
     side = min(distances, key=distances.get)
     middle = tab.center()
+    low_x, high_x = middle.x - TIE / 2, middle.x + TIE / 2
+    low_y, high_y = middle.y - TIE / 2, middle.y + TIE / 2
     if side == "left":
-        drawing.box("Metal1", inner.left - reach, middle.y - TIE / 2, tab.left, middle.y + TIE / 2)
+        drawing.box("Metal1", inner.left - reach, low_y, tab.left, high_y)
     elif side == "right":
-        drawing.box("Metal1", tab.right, middle.y - TIE / 2, inner.right + reach, middle.y + TIE / 2)
+        drawing.box("Metal1", tab.right, low_y, inner.right + reach, high_y)
     elif side == "bottom":
-        drawing.box("Metal1", middle.x - TIE / 2, inner.bottom - reach, middle.x + TIE / 2, tab.bottom)
+        drawing.box("Metal1", low_x, inner.bottom - reach, high_x, tab.bottom)
     else:
-        drawing.box("Metal1", middle.x - TIE / 2, tab.top, middle.x + TIE / 2, inner.top + reach)
+        drawing.box("Metal1", low_x, tab.top, high_x, inner.top + reach)

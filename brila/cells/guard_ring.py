@@ -10,7 +10,7 @@ in an NWell that fills the ring and its hole, and ties that well.
 import klayout.db as db
 
 from brila import pcell, route, tech
-from brila.cells.built import Built
+from brila.cells.built import Built, size_label
 
 WIDTH = 0.80                # Activ and Metal1 width of each side, um
 PORT = "SUB"
@@ -124,7 +124,7 @@ def _ring(layout: db.Layout, outer: db.DBox, inner: db.DBox) -> db.Region:
 # --------------------------------------------------------------------------
 
 def name(inner_width: float, inner_height: float) -> str:
-    return f"guard_ring_{_size(inner_width)}x{_size(inner_height)}"
+    return f"guard_ring_{size_label(inner_width)}x{size_label(inner_height)}"
 
 
 def build(inner_width: float, inner_height: float, width: float = WIDTH) -> Built:
@@ -140,7 +140,3 @@ def build(inner_width: float, inner_height: float, width: float = WIDTH) -> Buil
     return Built(layout, cell, [PORT], netlist, {"inner_width": inner_width,
                                                  "inner_height": inner_height,
                                                  "width": width})
-
-
-def _size(value: float) -> str:
-    return f"{value:g}".replace(".", "p")

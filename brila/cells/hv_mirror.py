@@ -17,7 +17,7 @@ import klayout.db as db
 
 from brila import pcell, place, route, tech
 from brila.cells import guard_ring
-from brila.cells.built import Built
+from brila.cells.built import Built, size_label
 
 KINDS = {
     "nmos": {"pcell": "nmosHV", "model": "sg13_hv_nmos", "body": "SUB", "ring": "ptap"},
@@ -74,12 +74,8 @@ def name(kind: str, factor: int, units: int = None, width: float = 6.0,
     if units != default_units(factor):
         text += f"_u{units}"
     if (width, length) != (6.0, 2.0):
-        text += f"_w{_size(width)}_l{_size(length)}"
+        text += f"_w{size_label(width)}_l{size_label(length)}"
     return text
-
-
-def _size(value: float) -> str:
-    return f"{value:g}".replace(".", "p")
 
 
 # --------------------------------------------------------------------------
@@ -98,15 +94,8 @@ def unit(layout: db.Layout, kind: str, width: float, length: float) -> Unit:
     cell = pcell.pcell(layout, KINDS[kind]["pcell"], {
         "w": f"{width:g}u", "l": f"{length:g}u", "ng": FINGERS})
     drawing = route.Drawing(layout, cell)
-
-    def merged(layer):
-        region = db.Region(cell.begin_shapes_rec(drawing.index(layer))).merged()
-        return sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()),
-                      key=lambda box: box.left)
-
-    activ = merged("Activ")
-    strips = merged("Metal1")
-    fingers = merged("GatPoly")
+    activ, strips, fingers = (drawing.merged_boxes(layer, key=lambda box: box.left)
+                              for layer in ("Activ", "Metal1", "GatPoly"))
     if len(activ) != 1 or len(strips) != FINGERS + 1 or len(fingers) != FINGERS:
         raise RuntimeError(f"{KINDS[kind]['pcell']}: expected one Activ, {FINGERS + 1} "
                            f"Metal1 strips and {FINGERS} fingers, found {len(activ)}, "

@@ -19,7 +19,7 @@ import klayout.db as db
 
 from brila import pcell, place, route, tech
 from brila.cells import guard_ring
-from brila.cells.built import Built
+from brila.cells.built import Built, size_label
 
 PORTS = ["A1", "A2", "B1", "B2", "SUB"]
 CONNECTIONS = ("parallel", "series")
@@ -58,11 +58,7 @@ def check(units: int, width: float, length: float, connection: str) -> None:
 
 
 def name(units: int, width: float, length: float, connection: str = "parallel") -> str:
-    return f"rppd_array_{connection[0]}{units}_w{_size(width)}_l{_size(length)}"
-
-
-def _size(value: float) -> str:
-    return f"{value:g}".replace(".", "p")
+    return f"rppd_array_{connection[0]}{units}_w{size_label(width)}_l{size_label(length)}"
 
 
 # --------------------------------------------------------------------------
@@ -81,15 +77,9 @@ def unit(layout: db.Layout, width: float, length: float) -> Unit:
     cell = pcell.pcell(layout, "rppd", {"w": f"{width:g}u", "l": f"{length:g}u", "b": 0})
     drawing = route.Drawing(layout, cell)
 
-    def merged(layer):
-        region = db.Region(cell.begin_shapes_rec(drawing.index(layer))).merged()
-        return sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()),
-                      key=lambda box: box.bottom)
-
     # The body is drawn on PolyRes alone, between the two GatPoly heads.
-    heads = merged("GatPoly")
-    body = merged("PolyRes")
-    pads = merged("Metal1")
+    heads, body, pads = (drawing.merged_boxes(layer, key=lambda box: box.bottom)
+                         for layer in ("GatPoly", "PolyRes", "Metal1"))
     if len(heads) != 2 or len(body) != 1 or len(pads) != 2:
         raise RuntimeError(f"rppd: expected two GatPoly heads, one PolyRes body and two "
                            f"Metal1 pads, found {len(heads)}, {len(body)} and {len(pads)}")

@@ -157,7 +157,8 @@ def _drawing(name: str) -> route.Drawing:
     return route.Drawing(layout, layout.create_cell(name))
 
 
-def _write(drawing: route.Drawing, folder: Path, ports: list, calls: list) -> tuple:
+def _write(drawing: route.Drawing, folder: Path, ports: list, calls: list,
+           source: str = "extract_mos_layouts.py") -> tuple:
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     name = drawing.cell.name
@@ -167,7 +168,7 @@ def _write(drawing: route.Drawing, folder: Path, ports: list, calls: list) -> tu
     options.clear_cells()
     options.add_cell(drawing.cell.cell_index())
     drawing.layout.write(str(gds), options)
-    lines = [f"* {name}  drawn by tests/cases/extract_mos_layouts.py",
+    lines = [f"* {name}  drawn by tests/cases/{source}",
              f".subckt {name} {' '.join(ports)}", *calls, f".ends {name}"]
     schematic.write_text("\n".join(lines) + "\n")
     return gds, schematic

@@ -1,10 +1,13 @@
 # ==========================================================================
-# extract_passive_layouts.py  kit rppd and cmim units for the extractor
+# extract_passive_layouts.py  kit resistor and cmim units for the extractor
 # ==========================================================================
 """Each function draws one cell into `folder` and returns (gds, schematic).
 
-The units are the kit's rppd and cmim PCells. A garbled unit is the PCell
-flattened into the cell with one of its layers cut back.
+The units are the kit's rppd, rsil and cmim PCells. A garbled unit is the
+PCell flattened into the cell with one of its layers cut back. The kit's
+rsil PCell draws no bends, so a bent rsil is the bent rppd PCell's drawing
+with its pSD, SalBlock and label taken off and RES laid over its PolyRes
+body.
 """
 
 from pathlib import Path
@@ -13,6 +16,8 @@ import klayout.db as db
 
 from brila import pcell, route, tech
 from brila.cells import guard_ring
+from cases import extract_mos_layouts as mos_layouts
+from cases.extract_mos_layouts import _drawing
 
 RPPD_WIDTH   = 2.0          # um
 RPPD_LENGTH  = 5.4          # um
@@ -26,6 +31,12 @@ BAR          = 1.0          # Metal1 bar joining a pair's ends, um
 RING_MARGIN  = 1.5          # drawn routing to the ring's inner edge, um
 RING_OVERLAP = 0.4          # a dummy's tie onto the ring's Metal1, um
 
+RSIL_WIDTH   = 0.5          # the LNA's R1, um
+RSIL_LENGTH  = 20.0         # um
+RSIL_STRAP   = 0.4          # Metal1 strap of the rsil, narrower than its 0.46 um pad
+BENT_PITCH   = 3.0          # between the extents of neighbouring bent units, um
+BENT_STRAP   = 10.0         # Metal1 strap, pad to the pin's outer edge, um
+
 MIM_SIDE     = 10.0         # um
 LARGE_SIDE   = 50.0         # the LNA's Cin unit, um
 PLATE_STRAP  = 4.0          # width of the TopMetal1 and Metal5 straps, um
@@ -38,25 +49,8 @@ SLOT         = 3.0          # side of a square hole in the TopMetal1 plate, um
 # Drawing
 # --------------------------------------------------------------------------
 
-def _drawing(name: str) -> route.Drawing:
-    layout = pcell.new_layout()
-    return route.Drawing(layout, layout.create_cell(name))
-
-
 def _write(drawing: route.Drawing, folder: Path, ports: list, calls: list) -> tuple:
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    name = drawing.cell.name
-    gds = folder / f"{name}.gds"
-    schematic = folder / f"{name}.spice"
-    options = db.SaveLayoutOptions()
-    options.clear_cells()
-    options.add_cell(drawing.cell.cell_index())
-    drawing.layout.write(str(gds), options)
-    lines = [f"* {name}  drawn by tests/cases/extract_passive_layouts.py",
-             f".subckt {name} {' '.join(ports)}", *calls, f".ends {name}"]
-    schematic.write_text("\n".join(lines) + "\n")
-    return gds, schematic
+    return mos_layouts._write(drawing, folder, ports, calls, "extract_passive_layouts.py")
 
 
 def boxes(layout: db.Layout, cell: db.Cell, name: str) -> list:
@@ -124,8 +118,18 @@ def rppd_single(folder: Path, head_contact: bool = True, head: bool = True,
     if not head:
         _cut_back(drawing, "GatPoly", lambda box: box.bottom >= 0)
 
-    middle = RPPD_WIDTH / 2
-    left, right = middle - STRAP_WIDTH / 2, middle + STRAP_WIDTH / 2
+    _straps(drawing, low, high, RPPD_WIDTH, STRAP_WIDTH, ring)
+    ports = ["A", "B", "SUB"] if ring else ["A", "B"]
+    return _write(drawing, folder, ports, [rppd_call("XR1", ["A", "B", "SUB"])])
+
+
+def _straps(drawing: route.Drawing, low: db.DBox, high: db.DBox, width: float,
+            strap: float, ring: bool = True) -> None:
+    """Metal1 straps from the lower pad down to pin A and from the upper pad
+    up to pin B, both centred on a body of `width` at the origin, and the
+    ring around them."""
+    middle = width / 2
+    left, right = middle - strap / 2, middle + strap / 2
     bottom = low.bottom - LOW_STRAP - PIN
     top = high.top + HIGH_STRAP + PIN
     drawing.box("Metal1", left, bottom, right, low.bottom)
@@ -133,9 +137,7 @@ def rppd_single(folder: Path, head_contact: bool = True, head: bool = True,
     drawing.label("Metal1", "A", db.DBox(left, bottom, right, bottom + PIN))
     drawing.label("Metal1", "B", db.DBox(left, top - PIN, right, top))
     if ring:
-        _ring(drawing, db.DBox(0, bottom, RPPD_WIDTH, top))
-    ports = ["A", "B", "SUB"] if ring else ["A", "B"]
-    return _write(drawing, folder, ports, [rppd_call("XR1", ["A", "B", "SUB"])])
+        _ring(drawing, db.DBox(0, bottom, width, top))
 
 
 def rppd_pair(folder: Path, longer_first: bool = False) -> tuple:
@@ -157,6 +159,98 @@ def rppd_pair(folder: Path, longer_first: bool = False) -> tuple:
     calls = [rppd_call("XR1", ["A", "B", "SUB"]),
              rppd_call("XR2", ["A", "B", "SUB"], RPPD_LONGER)]
     return _write(drawing, folder, ["A", "B", "SUB"], calls[::-1] if longer_first else calls)
+
+
+# --------------------------------------------------------------------------
+# rsil
+# --------------------------------------------------------------------------
+
+def rsil_call(name: str, nets: list) -> str:
+    return f"{name} {' '.join(nets)} rsil w={RSIL_WIDTH:g}u l={RSIL_LENGTH:g}u"
+
+
+def rsil_single(folder: Path) -> tuple:
+    """One straight rsil unit in a ptap ring, strapped as rppd_single's."""
+    drawing = _drawing("extract_rsil")
+    device = _place(drawing, "rsil", {"w": f"{RSIL_WIDTH:g}u", "l": f"{RSIL_LENGTH:g}u"}, 0.0)
+    pads = boxes(drawing.layout, device, "Metal1")
+    if len(pads) != 2:
+        raise RuntimeError(f"rsil: {len(pads)} Metal1 pads")
+    _straps(drawing, *pads, RSIL_WIDTH, RSIL_STRAP)
+    return _write(drawing, folder, ["A", "B", "SUB"], [rsil_call("XR1", ["A", "B", "SUB"])])
+
+
+# --------------------------------------------------------------------------
+# Bent resistors
+# --------------------------------------------------------------------------
+
+# Bent units side by side: name, class, w, l, b, and the ps given to the
+# PCell and written in the call, None for the call's default
+BENT = [
+    ("XR1", "rppd", 1.0, 7.47, 1, None),
+    ("XR2", "rppd", 1.0, 7.47, 2, 0.18),
+    ("XR3", "rsil", 0.5, 20.0, 1, 0.3),
+    ("XR4", "rsil", 0.5, 20.0, 2, None),
+]
+
+
+def bent_call(name: str, kind: str, width: float, length: float, bends: int, space) -> str:
+    number = name[2:]
+    text = f"{name} A{number} B{number} SUB {kind} w={width:g}u l={length:g}u b={bends}"
+    return text if space is None else f"{text} ps={space:g}u"
+
+
+def _bent_unit(layout: db.Layout, kind: str, width: float, length: float, bends: int,
+               space) -> db.Cell:
+    parameters = {"w": f"{width:g}u", "l": f"{length:g}u", "b": bends}
+    if space is not None:
+        parameters["ps"] = f"{space:g}u"
+    device = pcell.pcell(layout, "rppd", parameters)
+    if kind == "rppd":
+        return device
+
+    # rsil from the rppd drawing
+    unit = layout.create_cell(f"rsil_bent_{length:g}_{bends}")
+    unit.copy_tree(device)
+    for name in ("pSD", "SalBlock", "TEXT"):
+        unit.shapes(layout.layer(*tech.layer(name))).clear()
+    body = db.Region(unit.shapes(layout.layer(*tech.layer("PolyRes"))))
+    unit.shapes(layout.layer(*tech.layer("RES"))).insert(body)
+    return unit
+
+
+def bent(folder: Path) -> tuple:
+    """The BENT units side by side in one ptap ring, each end strapped
+    straight down or up from its pad to its pin, A below or B above."""
+    drawing = _drawing("extract_bent")
+    layout = drawing.layout
+    units, x = [], 0.0
+    for name, kind, width, length, bends, space in BENT:
+        unit = _bent_unit(layout, kind, width, length, bends, space)
+        extent = unit.dbbox()
+        shift = db.DVector(x - extent.left, 0.0)
+        drawing.cell.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(shift)))
+        pads = [box.moved(shift) for box in boxes(layout, unit, "Metal1")]
+        if len(pads) != 2:
+            raise RuntimeError(f"{name}: {len(pads)} Metal1 pads")
+        units.append((name, extent.center().y, pads))
+        x += extent.width() + BENT_PITCH
+
+    # Straps, the lower or left pad of each unit to A and the other to B
+    low = min(box.bottom for *_, pads in units for box in pads) - BENT_STRAP
+    high = max(box.top for *_, pads in units for box in pads) + BENT_STRAP
+    for name, middle, pads in units:
+        for pin, pad in zip("AB", sorted(pads, key=lambda box: (box.bottom, box.left))):
+            text = f"{pin}{name[2:]}"
+            if pad.center().y < middle:
+                drawing.box("Metal1", pad.left, low, pad.right, pad.bottom)
+                drawing.label("Metal1", text, db.DBox(pad.left, low, pad.right, low + PIN))
+            else:
+                drawing.box("Metal1", pad.left, pad.top, pad.right, high)
+                drawing.label("Metal1", text, db.DBox(pad.left, high - PIN, pad.right, high))
+    _ring(drawing, db.DBox(0, low, x - BENT_PITCH, high))
+    ports = [f"{pin}{name[2:]}" for name, *_ in BENT for pin in "AB"] + ["SUB"]
+    return _write(drawing, folder, ports, [bent_call(*unit) for unit in BENT])
 
 
 # --------------------------------------------------------------------------

@@ -4,7 +4,7 @@ Brila is a Python library of layout primitives for RF and bias circuits on IHP S
 
 ## 1. Getting started
 
-Two commands do all the set-up on a fresh machine. The first installs the package, draws every cell, extracts the npn13G2 cells with the project's own extractor, writes the first sizing of the LNA's input stage and prints the pair's figures at the typical corner. The second runs the tests and the sign-off of the primitives.
+Two commands do all the set-up on a fresh machine. The first installs the package, draws every cell, extracts the cells that are signed off on the project's own extractor, writes the first sizing of the LNA's input stage and prints the pair's figures at the typical corner. The second runs the tests and the sign-off of the primitives.
 
 ```
 make
@@ -36,10 +36,10 @@ The table lists where each part lives.
 |---|---|
 | brila/tech.py | layers, rule values and metal stack, read from the kit |
 | brila/pcell.py | SG13_dev PCell instances with string parameters |
-| brila/place.py | ABBA, common-centroid and 1:K mirror unit patterns with dummies |
+| brila/place.py | ABBA, interleaved, common-centroid and 1:K mirror unit patterns with dummies and dummy rings |
 | brila/gds.py | strict reading of one GDS file, shared by the checks and the extractor |
 | brila/route.py | straps, trunks and via arrays sized from the kit's rules |
-| brila/cells/ | one generator a cell: guard_ring, npn_pair, npn_array, hv_mirror, spiral, transformer |
+| brila/cells/ | one generator a cell: guard_ring, npn_pair, npn_array, hv_mirror, rppd_array, cmim_array, spiral, transformer |
 | brila/windings.py | centre lines of drawn inductor windings, traced from their polygons |
 | brila/magnetics.py | Greenhouse sum of partial inductances, winding resistance with skin effect and temperature |
 | brila/lumped.py | instance parameters and winding capacitors of a traced spiral or transformer |
@@ -68,8 +68,8 @@ The table lists the targets of the Makefile.
 | Target | Action |
 |---|---|
 | `make` | install, draw, extract, size, and print the pair bench at the typical corner |
-| `make gds` | build/gds/CELL.gds and build/netlist/CELL.spice for every cell of brila/build.py |
-| `make extract` | build/extracted/CELL.spice for every npn13G2 cell, sg13_hv mirror, spiral and transformer |
+| `make gds` | build/gds/CELL.gds and build/netlist/CELL.spice for every cell of brila/build.py, rewriting only the files whose content changed |
+| `make extract` | build/extracted/CELL.spice for every npn13G2 cell, sg13_hv mirror, rppd and cap_cmim array, spiral and transformer |
 | `make size` | build/size/tfd_lna.json, the sizing of the input stage on the drawn windings |
 | `make study` | print the recomputed numbers of both papers and the bare device's noise |
 | `make op-study` | the study cases of the LNA's operating point (brila/design/op_study.toml) at five corners, into build/study/results.csv |
