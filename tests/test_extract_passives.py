@@ -12,6 +12,7 @@ from test_extract import elements, resistance_between
 from test_extract_mos import (deck_of, device_lines, extracted, net_of, on_the_deck,
                               rewritten)
 from test_pair_offset import _run
+from test_passive_ratio import resistor_spiceinit
 from tolerance import assert_held
 
 # Each strap meets its pad 0.07 um short of the head's Cont bar, and the
@@ -87,9 +88,7 @@ def simulated(lines, work):
     """Resistance in ohm between the ends of each device line at tt, body
     grounded, from one ngspice run with the kit's resistor models."""
     models = tech.kit_root() / "libs.tech" / "ngspice" / "models" / "cornerRES.lib"
-    osdi = tech.kit_root() / "libs.tech" / "ngspice" / "osdi" / "r3_cmc.osdi"
-    work.mkdir(parents=True, exist_ok=True)
-    (work / ".spiceinit").write_text(f"set num_threads=1\nset ngbehavior=hsa\nosdi {osdi}\n")
+    resistor_spiceinit(work)
     names = sorted(lines)
     cards = []
     for number, name in enumerate(names):
@@ -112,35 +111,56 @@ def simulated(lines, work):
 
 
 # --------------------------------------------------------------------------
-# rppd
+# Straight rppd and rsil units
 # --------------------------------------------------------------------------
 
+# Drawing, sizes, strap width and strap tolerance of each class
+STRAIGHT = {
+    "rppd": (cases.rppd_single, RPPD_SIZES, cases.STRAP_WIDTH, STRAP_TOLERANCE),
+    "rsil": (cases.rsil_single, RSIL_SIZES, cases.RSIL_STRAP, RSIL_STRAP_TOLERANCE),
+}
+
+
 @pytest.fixture(scope="module")
-def rppd(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("rppd")
-    gds, schematic = cases.rppd_single(folder / "drawn")
-    return gds, schematic, extracted(gds, schematic, folder), deck_of(gds, folder)
+def straight(tmp_path_factory):
+    """Class -> GDS, schematic, extracted netlist and deck output of one unit."""
+    found = {}
+    for kind, (draw, *_) in STRAIGHT.items():
+        folder = tmp_path_factory.mktemp(kind)
+        gds, schematic = draw(folder / "drawn")
+        found[kind] = (gds, schematic, extracted(gds, schematic, folder), deck_of(gds, folder))
+    return found
 
 
-def test_rppd_line_carries_the_call_nets_and_sizes(rppd):
-    _, _, out, _ = rppd
+@pytest.fixture(scope="module")
+def rppd(straight):
+    return straight["rppd"]
+
+
+@pytest.mark.parametrize("kind", list(STRAIGHT))
+def test_line_carries_the_call_nets_and_sizes(straight, kind):
+    _, _, out, _ = straight[kind]
     lines = device_lines(out)
     assert list(lines) == ["XR1"]
     nodes, rest = lines["XR1"][:3], lines["XR1"][3:]
     assert [net_of(node) for node in nodes] == ["A", "B", "SUB"]
     assert nodes[2] == "SUB"
-    assert rest == ["rppd", *RPPD_SIZES]
+    assert rest == [kind, *STRAIGHT[kind][1]]
 
 
+@pytest.mark.parametrize("kind", list(STRAIGHT))
 @pytest.mark.parametrize("pin, end, length", [("A", 0, cases.LOW_STRAP),
                                               ("B", 1, cases.HIGH_STRAP)])
-def test_rppd_strap_resistance_is_sheet_resistance_times_squares(rppd, pin, end, length):
-    _, _, out, _ = rppd
-    strap_resistance(out, pin, end, length, cases.STRAP_WIDTH, STRAP_TOLERANCE)
+def test_strap_resistance_is_sheet_resistance_times_squares(straight, kind, pin, end, length):
+    _, _, out, _ = straight[kind]
+    _, _, width, tolerance = STRAIGHT[kind]
+    strap_resistance(out, pin, end, length, width, tolerance)
 
 
-def test_rppd_call_with_the_ends_reversed_takes_the_call_order(rppd, tmp_path, monkeypatch):
-    gds, schematic, _, deck = rppd
+@pytest.mark.parametrize("kind", list(STRAIGHT))
+def test_call_with_the_ends_reversed_takes_the_call_order(straight, kind, tmp_path,
+                                                          monkeypatch):
+    gds, schematic, _, deck = straight[kind]
     on_the_deck(monkeypatch, deck)
     swapped = rewritten(schematic, tmp_path / "swapped", "XR1 A B SUB", "XR1 B A SUB")
     nodes = device_lines(extracted(gds, swapped, tmp_path))["XR1"][:3]
@@ -156,10 +176,14 @@ def test_rppd_pair_names_each_unit_by_its_length(tmp_path, longer_first):
     assert lines["XR2"][3:] == ["rppd", RPPD_SIZES[0], f"l={cases.RPPD_LONGER:g}u"]
 
 
-@pytest.mark.parametrize("drawn, wrong", [("l=5.4u", "l=5.405u"), ("l=5.4u", "l=5.395u"),
-                                          ("w=2u", "w=2.005u"), ("l=5.4u", "l=5.4u b=1")])
-def test_rppd_size_off_the_drawn_unit_fails(rppd, tmp_path, monkeypatch, drawn, wrong):
-    gds, schematic, _, deck = rppd
+@pytest.mark.parametrize("kind, drawn, wrong", [
+    ("rppd", "l=5.4u", "l=5.405u"), ("rppd", "l=5.4u", "l=5.395u"),
+    ("rppd", "w=2u", "w=2.005u"), ("rppd", "l=5.4u", "l=5.4u b=1"),
+    ("rsil", "l=20u", "l=20.005u"), ("rsil", "w=0.5u", "w=0.495u"),
+    ("rsil", "l=20u", "l=20u b=1"),
+])
+def test_size_off_the_drawn_unit_fails(straight, tmp_path, monkeypatch, kind, drawn, wrong):
+    gds, schematic, _, deck = straight[kind]
     on_the_deck(monkeypatch, deck)
     changed = rewritten(schematic, tmp_path / "wrong", drawn, wrong)
     with pytest.raises(extract.ExtractError) as raised:
@@ -177,13 +201,17 @@ def test_rppd_length_within_half_a_grid_step_passes(rppd, tmp_path, monkeypatch,
     assert device_lines(extracted(gds, same, tmp_path))["XR1"][5] == "l=5.4u"
 
 
-@pytest.mark.parametrize("drawn, garbled, message", [
-    ("XR1 A B SUB", "XR1 A B", "schematic call XR1 has 2 nets, a rppd 3"),
-    ("l=5.4u", "l=5.4u b=one", "schematic call XR1 has b=one"),
-    ("l=5.4u", "l=5.4u b=-1", "schematic call XR1 has w=2u l=5.4u b=-1"),
+@pytest.mark.parametrize("kind, drawn, garbled, message", [
+    ("rppd", "XR1 A B SUB", "XR1 A B", "schematic call XR1 has 2 nets, a rppd 3"),
+    ("rppd", "l=5.4u", "l=5.4u b=one", "schematic call XR1 has b=one"),
+    ("rppd", "l=5.4u", "l=5.4u b=-1", "schematic call XR1 has w=2u l=5.4u b=-1"),
+    ("rsil", "l=20u", "l=20u b=x", "schematic call XR1 has b=x"),
+    ("rsil", "w=0.5u l=20u", "l=20u", "schematic call XR1 gives no w"),
+    ("rsil", "l=20u", "l=20u b=1 ps=wide", "schematic call XR1 has ps=wide"),
+    ("rsil", "l=20u", "l=20u b=1 ps=0u", "schematic call XR1 has w=0.5u l=20u b=1 ps=0u"),
 ])
-def test_garbled_rppd_call_fails(rppd, tmp_path, monkeypatch, drawn, garbled, message):
-    gds, schematic, _, deck = rppd
+def test_garbled_call_fails(straight, tmp_path, monkeypatch, kind, drawn, garbled, message):
+    gds, schematic, _, deck = straight[kind]
     on_the_deck(monkeypatch, deck)
     changed = rewritten(schematic, tmp_path / "garbled", drawn, garbled)
     with pytest.raises(extract.ExtractError, match=message):
@@ -209,69 +237,6 @@ def test_rppd_without_its_lower_head_fails(tmp_path):
     with pytest.raises(extract.ExtractError, match="layout holds 0 rppd on SUB A B, "
                                                    "the schematic 1"):
         extracted(gds, schematic, tmp_path)
-
-
-# --------------------------------------------------------------------------
-# rsil
-# --------------------------------------------------------------------------
-
-@pytest.fixture(scope="module")
-def rsil(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("rsil")
-    gds, schematic = cases.rsil_single(folder / "drawn")
-    return gds, schematic, extracted(gds, schematic, folder), deck_of(gds, folder)
-
-
-def test_rsil_line_carries_the_call_nets_and_sizes(rsil):
-    _, _, out, _ = rsil
-    lines = device_lines(out)
-    assert list(lines) == ["XR1"]
-    nodes, rest = lines["XR1"][:3], lines["XR1"][3:]
-    assert [net_of(node) for node in nodes] == ["A", "B", "SUB"]
-    assert nodes[2] == "SUB"
-    assert rest == ["rsil", *RSIL_SIZES]
-
-
-@pytest.mark.parametrize("pin, end, length", [("A", 0, cases.LOW_STRAP),
-                                              ("B", 1, cases.HIGH_STRAP)])
-def test_rsil_strap_resistance_is_sheet_resistance_times_squares(rsil, pin, end, length):
-    _, _, out, _ = rsil
-    strap_resistance(out, pin, end, length, cases.RSIL_STRAP, RSIL_STRAP_TOLERANCE)
-
-
-def test_rsil_call_with_the_ends_reversed_takes_the_call_order(rsil, tmp_path, monkeypatch):
-    gds, schematic, _, deck = rsil
-    on_the_deck(monkeypatch, deck)
-    swapped = rewritten(schematic, tmp_path / "swapped", "XR1 A B SUB", "XR1 B A SUB")
-    nodes = device_lines(extracted(gds, swapped, tmp_path))["XR1"][:3]
-    assert [net_of(node) for node in nodes] == ["B", "A", "SUB"]
-
-
-@pytest.mark.parametrize("drawn, wrong", [("l=20u", "l=20.005u"), ("w=0.5u", "w=0.495u"),
-                                          ("l=20u", "l=20u b=1")])
-def test_rsil_size_off_the_drawn_unit_fails(rsil, tmp_path, monkeypatch, drawn, wrong):
-    gds, schematic, _, deck = rsil
-    on_the_deck(monkeypatch, deck)
-    changed = rewritten(schematic, tmp_path / "wrong", drawn, wrong)
-    with pytest.raises(extract.ExtractError) as raised:
-        extracted(gds, changed, tmp_path)
-    message = str(raised.value)
-    assert "XR1" in message
-    assert wrong in message and drawn in message
-
-
-@pytest.mark.parametrize("drawn, garbled, message", [
-    ("l=20u", "l=20u b=x", "schematic call XR1 has b=x"),
-    ("w=0.5u l=20u", "l=20u", "schematic call XR1 gives no w"),
-    ("l=20u", "l=20u b=1 ps=wide", "schematic call XR1 has ps=wide"),
-    ("l=20u", "l=20u b=1 ps=0u", "schematic call XR1 has w=0.5u l=20u b=1 ps=0u"),
-])
-def test_garbled_rsil_call_fails(rsil, tmp_path, monkeypatch, drawn, garbled, message):
-    gds, schematic, _, deck = rsil
-    on_the_deck(monkeypatch, deck)
-    changed = rewritten(schematic, tmp_path / "garbled", drawn, garbled)
-    with pytest.raises(extract.ExtractError, match=message):
-        extracted(gds, changed, tmp_path)
 
 
 # --------------------------------------------------------------------------

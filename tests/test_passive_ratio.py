@@ -36,13 +36,18 @@ MIM_AREA = 1.5e-15          # F/um2, cap_carea
 MIM_EDGE = 40e-18           # F/um, CJSW of cmim_core
 
 
+def resistor_spiceinit(work: Path) -> None:
+    """A run folder whose .spiceinit loads the kit's r3_cmc resistor model, one thread."""
+    osdi = tech.kit_root() / "libs.tech" / "ngspice" / "osdi" / "r3_cmc.osdi"
+    work.mkdir(parents=True, exist_ok=True)
+    (work / ".spiceinit").write_text(f"set num_threads=1\nset ngbehavior=hsa\nosdi {osdi}\n")
+
+
 def _bench(cell: str, netlist: Path, work: Path) -> dict:
     """The cell's ratio bench at tt on one netlist, returning its figures."""
     library, section = MODELS[cell.split("_")[0]]
     models = tech.kit_root() / "libs.tech" / "ngspice" / "models" / library
-    osdi = tech.kit_root() / "libs.tech" / "ngspice" / "osdi" / "r3_cmc.osdi"
-    work.mkdir(parents=True, exist_ok=True)
-    (work / ".spiceinit").write_text(f"set num_threads=1\nset ngbehavior=hsa\nosdi {osdi}\n")
+    resistor_spiceinit(work)
     bench = (ROOT / "benches" / f"{BENCHES[cell]}.sp").read_text().splitlines()
     deck = work / "bench.sp"
     deck.write_text("\n".join([f"ratio bench on {cell}", f".lib {models} {section}",
