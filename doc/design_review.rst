@@ -14,11 +14,11 @@ These tables follow the findings of the reviews of the plan. The first
 review gave R1 to R9, and a later probe R10. The second review gave three
 cases, S1 to S3, which concern parts that are not drawn yet and were checked
 only with closed-form estimates, not by simulation. The review of the
-revised operating point gave R11 to R13, and the review of the LNA's
-layout and extraction R14 to R16. Each row names the fix taken into
-the design, or the reason for none, and the test or run that covers it.
-Where the part does not exist yet, the row names the issue or the pending
-row that will carry it.
+revised operating point gave R11 to R13, the review of the LNA's layout
+and extraction R14 to R16, and a probe of the schematic's conditions of
+use R17. Each row names the fix taken into the design, or the reason for
+none, and the test or run that covers it. Where the part does not exist
+yet, the row names the issue or the pending row that will carry it.
 
 2. First review
 ===============
@@ -304,3 +304,25 @@ part that is built.
      - major
      - Open until the LNA is drawn and extracted.
      - The pending row ``tfd_lna:spec:s21``.
+
+6. Conditions of use
+====================
+
+A probe ran the schematic with a faster supply ramp and with inductance in
+its ground lead. The row below records what it found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R17
+     - A supply switched on much faster than 1 us, or inductance between
+       VSS and the source's ground, misses the V_CE, S11 or S21 rows.
+     - minor
+     - No circuit change. The record states both conditions.
+     - Sections 2 and 6 of ``doc/tfd_lna_schematic.rst``.

@@ -51,9 +51,16 @@ The subcircuit has four ports.
    * - RFOUT
      - RF output, 50 ohm load, DC-free through Cout
    * - VCC
-     - supply, 1.71 to 1.89 V
+     - supply, 1.71 to 1.89 V, rising from 0 V in 1 us or longer
    * - VSS
      - ground and substrate
+
+Every figure takes VSS as an ideal ground that the source and the load
+share. The input's return and the common end of T1 both pass through VSS,
+so inductance in the ground connection adds to the emitter degeneration
+and moves the match and the gain. A fraction of a nanohenry there is enough
+to miss the S11 and S21 rows, and the top level must ground VSS with far
+less.
 
 3. Elements
 ===========
@@ -489,7 +496,10 @@ The RF figures follow.
      - -58.4
      - -58.7
 
-The transient figures follow.
+The transient figures follow. They hold for a supply ramp of 1 us or
+slower. A supply switched on much faster takes the V_CE of Q2 and of the
+start-up sinks QSU above 1.5 V while VB2 and the reference core are still
+coming up.
 
 .. list-table::
    :header-rows: 1
